@@ -1,0 +1,36 @@
+Craholt analog supply current, awake and asleep
+
+.include $ROOT/spice/sample_hold.spice
+.param vin = 0.3
+
+* SUPPLIES
+vdda vdda 0 {vdd}
+vddd vddd 0 {vddd}
+
+* REFERENCE
+* The PMU's reference is up while the macro is awake and at 0 V while it sleeps.
+vref reference 0 pwl(0 0 1u {vin} 30u {vin} 30.2u 0)
+rref reference vin 5k
+
+* LOGIC
+venable_in enable_in 0 pwl(0 0 1u 0 1.0002u {vddd} 30u {vddd} 30.0002u 0)
+xenable_driver enable enable_in vddd 0 sg13g2_buf_2
+vsample_in sample_in 0 pwl(0 0 10u 0 10.0002u {vddd} 11.75u {vddd} 11.7502u 0)
+xsample_driver sample sample_in vddd 0 sg13g2_buf_2
+
+* MACRO AND LOAD
+xdut vin vout sample enable vdda 0 sample_hold
+cload vout 0 10p
+
+.options reltol=1e-4 method=gear
+.control
+save i(vdda)
+tran 5n 150u
+meas tran active_current avg i(vdda) from=20u to=29u
+meas tran sleep_current avg i(vdda) from=110u to=150u
+let active_ua = -active_current * 1e6
+let sleep_na = -sleep_current * 1e9
+echo "active_ua = $&active_ua"
+echo "sleep_na = $&sleep_na"
+.endc
+.end
