@@ -1,6 +1,6 @@
 CELLS := hold_switch phase_driver hold_capacitor buffer_amplifier beta_bias
 NETLISTS := $(CELLS:%=build/netlists/%.spice)
-XSCHEM := xschem -n -s -q -x --rcfile xschemrc --tcl 'set undo_type memory'
+XSCHEM := xschem -n -s -q -x --rcfile xschemrc --tcl 'set undo_type memory; set top_is_subckt 1'
 
 CONFIG ?= signoff/sample_hold.toml
 BENCH ?= wake
