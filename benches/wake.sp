@@ -14,7 +14,7 @@ vddd vddd 0 {vddd}
 * 4 MHz through the PMU's 5 kOhm
 vclk clock_source 0 pulse(0 {vddd} 0 1n 1n 124n 250n)
 rclk clock_source clk 5k
-vreset rst_n 0 pwl(0 0 2u 0 2.001u {vddd})
+vreset rst_n 0 pwl(0 0 2.1u 0 2.101u {vddd})
 vwake wake 0 pwl(0 0 {wake_time} 0 {wake_time+1n} {vddd})
 vhalf half 0 {vddd/2}
 

@@ -1,0 +1,22 @@
+* SEQUENCER IN THE LOGIC DOMAIN
+* The deck defines the model sequencer_logic (d_cosim on build/rtl/sequencer.vvp), since
+* only a deck sees $ROOT. Inputs enter through kit buffers on vddd, outputs leave through them.
+.subckt sequencer_harness clk rst_n wake enable sample ready reference_request vddd vss
+xclock_input clk_buffered clk vddd vss sg13g2_buf_1
+xreset_input rst_n_buffered rst_n vddd vss sg13g2_buf_1
+xwake_input wake_buffered wake vddd vss sg13g2_buf_1
+
+ainputs [clk_buffered rst_n_buffered wake_buffered] [clk_d rst_n_d wake_d] logic_input
+.model logic_input adc_bridge in_low={0.35*vddd} in_high={0.65*vddd} rise_delay=10p fall_delay=10p
+
+asequencer [clk_d rst_n_d wake_d] [enable_d sample_d ready_d reference_request_d] null sequencer_logic
+
+* Output edges of a registered kit flip-flop; the delay is its clock-to-output time.
+aoutputs [enable_d sample_d ready_d reference_request_d] [enable_q sample_q ready_q reference_request_q] logic_output
+.model logic_output dac_bridge out_low=0 out_high={vddd} out_undef={0.5*vddd} input_load=1f t_rise=100p t_fall=100p
+
+xenable_output enable enable_q vddd vss sg13g2_buf_2
+xsample_output sample sample_q vddd vss sg13g2_buf_2
+xready_output ready ready_q vddd vss sg13g2_buf_2
+xreference_output reference_request reference_request_q vddd vss sg13g2_buf_2
+.ends sequencer_harness
