@@ -6,7 +6,7 @@ CONFIG ?= signoff/sample_hold.toml
 BENCH ?= wake
 CORNER ?= typical
 
-.PHONY: all netlists rtl bench signoff clean
+.PHONY: all netlists rtl bench signoff test clean
 all: netlists rtl
 
 # NETLISTS
@@ -23,6 +23,19 @@ rtl: build/rtl/sequencer.vvp
 build/rtl/sequencer.vvp: rtl/sequencer.sv
 	@mkdir -p $(@D)
 	iverilog -g2012 -o $@ $<
+
+# TESTS
+# A miss listed in tests/cases/sequencer_misses.txt is reported and kept; any other miss fails.
+test: build/rtl/sequencer_test.vvp
+	vvp -n $< | tee build/rtl/sequencer_test.log
+	@grep -q '^failures = ' build/rtl/sequencer_test.log
+	@grep '^MISS' build/rtl/sequencer_test.log | sed 's/^MISS at [0-9]* ns: //' | sort > build/rtl/sequencer_misses.txt || true
+	@grep -v '^#' tests/cases/sequencer_misses.txt | sort | comm -23 build/rtl/sequencer_misses.txt - > build/rtl/sequencer_new_misses.txt
+	@if [ -s build/rtl/sequencer_new_misses.txt ]; then echo "unlisted sequencer misses:"; cat build/rtl/sequencer_new_misses.txt; exit 1; fi
+
+build/rtl/sequencer_test.vvp: tests/sequencer_test.sv rtl/sequencer.sv
+	@mkdir -p $(@D)
+	iverilog -g2012 -o $@ $^
 
 # SIMULATION
 bench: all
