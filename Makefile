@@ -6,7 +6,7 @@ CONFIG ?= signoff/sample_hold.toml
 BENCH ?= wake
 CORNER ?= typical
 
-.PHONY: all netlists rtl bench signoff test clean
+.PHONY: all netlists rtl bench signoff test tolerance clean
 all: netlists rtl
 
 # NETLISTS
@@ -40,6 +40,23 @@ build/rtl/sequencer_test.vvp: tests/sequencer_test.sv rtl/sequencer.sv
 # SIMULATION
 bench: all
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER) --out build/bench/$(BENCH)-$(CORNER) -j 1
+
+# TOLERANCE
+# Refresh and wake at typical with reltol 1e-3, 1e-5 and 1e-6; the last two must agree.
+TOLERANCES := 1e-3 1e-5 1e-6
+TOLERANCE_BENCHES := refresh wake
+
+tolerance: all
+	@mkdir -p build/tolerance
+	@printf 'include = ["$(CONFIG)"]\n' > build/tolerance/config.toml
+	@for bench in $(TOLERANCE_BENCHES); do for tol in $(TOLERANCES); do \
+	  sed 's/reltol=1e-5/reltol='$$tol'/' benches/$$bench.sp > build/tolerance/$$bench-$$tol.sp; \
+	  grep -q "reltol=$$tol" build/tolerance/$$bench-$$tol.sp || exit 1; \
+	  printf '[[bench]]\nname = "%s"\ndeck = "%s"\n' $$bench-$$tol build/tolerance/$$bench-$$tol.sp >> build/tolerance/config.toml; \
+	done; done
+	@for bench in $(TOLERANCE_BENCHES); do for tol in $(TOLERANCES); do \
+	  signoff sim build/tolerance/config.toml $$bench-$$tol --corner typical --out build/tolerance/$$bench-$$tol -j 1; \
+	done; done | tee build/tolerance/summary.txt
 
 signoff: all
 	signoff run $(CONFIG)

@@ -1,0 +1,92 @@
+Design review
+=============
+
+The plan was reviewed before design work by reading and hand calculation against the kit's process data. Each finding below is a case that fails, with its severity, the fix that the plan or the design carries, and the test or run that covers it. No limit of the specification was eased.
+
+First round
+-----------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 12 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R1
+     - A refresh timer counted from the refresh start fell due at the end of the wake bench's 100 us hold, so the hold sampled a sleeping reference or the wake merged with a refresh.
+     - blocks wake_time, function rows
+     - Period of 640 clocks counted from the sampling edge. No sampling on a fresh wake. A refresh due during a wake starts after ready. The bench's reference follows reference_request.
+     - wake bench prints ``hold_age_us`` and ``wake_sampling_edges`` (none); ``make test`` wakes on the timer's expiry clock and one clock either side
+   * - R2
+     - Two off main devices in series leak 0.35 to 2 nA at 85 C with the input at 0 V, 39 to 280 mV/ms of droop.
+     - blocks droop
+     - PMOS clamp to vdda on the node between M1 and M1S in hold, so M1S sees Vgs = -V(hold).
+     - hold_leakage bench (hold_core asleep, each device's current into the hold); droop bench at every corner at 85 C
+   * - R3
+     - The T pseudo-resistor with its shunt at 0 V gives 1.5 R, and the auxiliary path leaks more than the main one.
+     - risks droop
+     - Shunt leg MR3 returned to vdda; MR1 to MR3 long and narrow.
+     - droop bench prints the currents of M1S and MR2
+   * - R4
+     - M2S is inverted through the hold with about 0.97 V across its oxide, 20 to 40 pA of gate current into the hold.
+     - risks droop
+     - Leakage budget line; all four switch devices at L = 0.13 um and W sized from Ron.
+     - hold_leakage bench (M2S gate lead); droop printed signed
+   * - R5
+     - The auxiliary inner node floats behind the pseudo-resistor, so overlap and channel terms of M2S do not cancel M1S's share.
+     - risks pedestal, pedestal_mismatch
+     - Pedestal measured, not assumed; ck and ckb edge rates and the ckb level are design variables; pedestal taken at the second refresh.
+     - pedestal bench prints the hold in the non-overlap gap and after the ckb edge
+   * - R6
+     - The sleeping buffer's common source and n-well float and couple 3.5 to 5 fC into the hold over 200 us.
+     - risks droop
+     - In sleep the pair's common source and n-well are tied to vss; the droop window starts a fixed time after sleep entry.
+     - droop bench prints the well voltage in sleep
+   * - R7
+     - With rhigh in the bias, overdrives double at fast_hot_low and the output NMOS leaves saturation at vout 0.25 V; a short input pair leaves 80 mV for the tail at slow_cold.
+     - risks function_corners, loop_stability
+     - rppd bias resistor; long-channel input pair; headroom checked at both corners.
+     - buffer_headroom bench at slow_cold and fast_hot_low, vin 0.25 and 0.35 V, printing Vds - Vdsat
+   * - R8
+     - ngspice's default reltol of 1e-3 allows about 0.35 mV at the hold node.
+     - risks refresh_settle, wake_time, function_typical
+     - refresh, wake, pedestal and droop benches run at reltol 1e-5.
+     - ``make tolerance``: refresh and wake at typical with reltol 1e-3, 1e-5 and 1e-6
+   * - R9
+     - After clk stops for 2 ms in sleep, a drooped hold still counts as fresh and ready rises on a wrong output.
+     - minor
+     - Reset marks the hold stale; the datasheet says the hold is valid only while clk runs, and that rst_n is pulsed after clk restarts.
+     - the sequencer's own bench around the model, not built yet (listed in signoff/pending)
+
+Second round
+------------
+
+A second reading of the plan found three more cases.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 12 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - S1
+     - The PMU releases rst_n with wake held high. The post-reset refresh and the wake fall due together, and since a wake never samples, ready rises on an empty or stale hold.
+     - blocks function rows after reset
+     - While the hold is stale (after reset, before the first sampling edge) the refresh runs first, and ready stays low until 8 clocks (2 us) after its sampling edge.
+     - ``make test``: wake raised at reset release and at each clock of the first refresh; stale_wake bench on transistors
+   * - S2
+     - The sequencer samples after a fixed wait, but no settling time of the PMU's reference was stated, so a slow reference would be sampled while still moving.
+     - blocks function rows in the system
+     - The reference must settle to within 0.1 mV in 5 us (20 clocks) from reference_request. The sequencer waits 32 clocks from sleep and 20 clocks during a wake before the sample window opens. The datasheet states the limit.
+     - wake bench reference settles in exactly 5 us; ``make test`` checks the wait before every sample window
+   * - S3
+     - A beta multiplier that stays in its zero-current state reads as settled, so the start-up figure passes on a bias that never starts.
+     - blocks bias_startup rows
+     - The settled current is taken from a separate run forced into the operating state; both start-up figures are withheld when the final current differs from it by more than 10%.
+     - startup bench
