@@ -6,7 +6,7 @@ CONFIG ?= signoff/sample_hold.toml
 BENCH ?= wake
 CORNER ?= typical
 
-.PHONY: all netlists rtl bench signoff test tolerance clean
+.PHONY: all netlists rtl bench signoff test schematics-check tolerance clean
 all: netlists rtl
 
 # NETLISTS
@@ -25,9 +25,21 @@ build/rtl/sequencer.vvp: rtl/sequencer.sv
 	iverilog -g2012 -o $@ $<
 
 # TESTS
+# Schematics typed out by a script must equal what the script writes now.
+SCHEMATIC_SCRIPTS := $(wildcard xschem/*.py)
+
+schematics-check:
+	@mkdir -p build/schematics
+	@for script in $(SCHEMATIC_SCRIPTS); do \
+	  python3 $$script build/schematics || exit 1; \
+	  name=$$(basename $$script .py); \
+	  diff -q xschem/$$name.sch build/schematics/$$name.sch || exit 1; \
+	done
+	@echo "schematics = $(words $(SCHEMATIC_SCRIPTS)) typed out, equal to the committed ones"
+
 # A miss listed in tests/cases/sequencer_misses.txt is reported and kept; any other miss fails.
-test: build/rtl/sequencer_test.vvp
-	vvp -n $< | tee build/rtl/sequencer_test.log
+test: schematics-check build/rtl/sequencer_test.vvp
+	vvp -n build/rtl/sequencer_test.vvp | tee build/rtl/sequencer_test.log
 	@grep -q '^failures = ' build/rtl/sequencer_test.log
 	@grep '^MISS' build/rtl/sequencer_test.log | sed 's/^MISS at [0-9]* ns: //' | sort > build/rtl/sequencer_misses.txt || true
 	@grep -v '^#' tests/cases/sequencer_misses.txt | sort | comm -23 build/rtl/sequencer_misses.txt - > build/rtl/sequencer_new_misses.txt

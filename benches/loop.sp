@@ -1,0 +1,62 @@
+Craholt output buffer loop gain in unity feedback with 10 pF
+
+.param vin = 0.3
+
+* SUPPLIES
+vdda vdda 0 {vdd}
+vddd vddd 0 {vddd}
+
+* INPUT
+vsource source 0 {vin}
+rsource source hold 5k
+
+* LOGIC
+xenable_driver enable vddd vddd 0 sg13g2_buf_2
+
+* BIAS, AMPLIFIER AND LOAD
+xbias enable nbias vdda 0 beta_bias
+xwire_nbias nbias 0 cparasitic c=4f
+xamplifier hold feedback vout nbias enable vdda 0 buffer_amplifier
+xwire_feedback vout 0 cparasitic c=4f
+cload vout 0 10p
+
+* LOOP BREAK
+* The inductor closes the loop at DC and opens it for AC; the capacitor injects the stimulus.
+lbreak vout feedback 1G
+cinject feedback stimulus 1
+vstimulus stimulus 0 dc 0 ac 1
+
+.options reltol=1e-5 vntol=1e-8 abstol=1e-14
+.control
+save v(vout) v(feedback) v(nbias)
+op
+if v(nbias) le 0.15
+  echo "bias did not start: nbias = $&v(nbias)"
+  quit 1
+end
+
+ac dec 100 1 1g
+let loop_gain = -v(vout) / v(feedback)
+let magnitude = db(loop_gain)
+let phase = 180 / pi * cph(loop_gain)
+let crossing = -1
+let crossing_phase = 1000
+let low_gain = -1000
+meas ac low_gain find magnitude at=10
+meas ac crossing when magnitude=0
+meas ac crossing_phase find phase when magnitude=0
+
+* Print only what this run measured.
+if crossing gt 0
+  if crossing_phase lt 999
+    let phase_margin_deg = 180 + crossing_phase
+    let gbw_mhz = crossing / 1e6
+    echo "phase_margin_deg = $&phase_margin_deg"
+    echo "gbw_mhz = $&gbw_mhz"
+  end
+end
+if low_gain gt -999
+  echo "gain_db = $&low_gain"
+end
+.endc
+.end
