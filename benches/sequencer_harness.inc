@@ -6,8 +6,10 @@ xclock_input clk_buffered clk vddd vss sg13g2_buf_1
 xreset_input rst_n_buffered rst_n vddd vss sg13g2_buf_1
 xwake_input wake_buffered wake vddd vss sg13g2_buf_1
 
+* One threshold at mid-supply: a band between in_low and in_high passes X, and Verilog
+* counts both 0 to X and X to 1 as rising edges, so every clock would count twice.
 ainputs [clk_buffered rst_n_buffered wake_buffered] [clk_d rst_n_d wake_d] logic_input
-.model logic_input adc_bridge in_low={0.35*vddd} in_high={0.65*vddd} rise_delay=10p fall_delay=10p
+.model logic_input adc_bridge in_low={0.5*vddd} in_high={0.5*vddd} rise_delay=10p fall_delay=10p
 
 asequencer [clk_d rst_n_d wake_d] [enable_d sample_d ready_d reference_request_d] null sequencer_logic
 

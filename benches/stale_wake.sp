@@ -4,7 +4,7 @@ Craholt wake held high through reset, sequencer acting
 .include $ROOT/benches/pmu.inc
 .model sequencer_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/sequencer.vvp"]
 .param vin = 0.3
-.param stop_time = 20u
+.csparam input_level = {vin}
 
 * CONTROLS
 * The PMU needs the reference at once: wake is high when rst_n is released.
@@ -21,11 +21,11 @@ cload vout 0 10p
 .options reltol=1e-5 vntol=1e-8 abstol=1e-14 method=gear
 .control
 save v(vout) v(sample) v(ready) v(half)
-tran 5n $&stop_time
+tran 5n 20u
 meas tran sampling_edge when v(sample)=v(half) fall=1
 meas tran ready_rise when v(ready)=v(half) rise=1
 meas tran vout_at_ready find v(vout) at=$&ready_rise
-let ready_error_mv = (vout_at_ready - vin) * 1e3
+let ready_error_mv = (vout_at_ready - input_level) * 1e3
 let ready_after_edge_us = (ready_rise - sampling_edge) * 1e6
 echo "ready_error_mv = $&ready_error_mv"
 echo "ready_after_edge_us = $&ready_after_edge_us"

@@ -5,7 +5,7 @@ Craholt wake after a 100 us hold, sequencer acting
 .model sequencer_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/sequencer.vvp"]
 .param vin = 0.3
 .param wake_time = 112u
-.param stop_time = 142u
+.csparam input_level = {vin}
 
 * CONTROLS
 * The first refresh after reset samples near 12 us, so the hold is 100 us old at the wake.
@@ -19,19 +19,18 @@ cload vout 0 10p
 .options reltol=1e-5 vntol=1e-8 abstol=1e-14 method=gear
 .control
 save v(vout) v(sample) v(ready) v(wake) v(half)
-tran 5n $&stop_time
+tran 5n 142u
 meas tran wake_rise when v(wake)=v(half) rise=1
 meas tran sampling_edge when v(sample)=v(half) fall=1
 meas tran ready_rise when v(ready)=v(half) rise=1
 meas tran sample_peak max v(sample) from=$&wake_rise to=$&ready_rise
-let settled_from = stop_time - 2u
-meas tran final avg v(vout) from=$&settled_from to=$&stop_time
+meas tran final avg v(vout) from=140u to=142u
 let deviation = abs(v(vout) - final)
 meas tran settle_time when deviation=1e-3 fall=last from=$&wake_rise
-meas tran end_deviation max deviation from=$&settled_from to=$&stop_time
+meas tran end_deviation max deviation from=140u to=142u
 if end_deviation < 1e-3
   let wake_us = (settle_time - wake_rise) * 1e6
-  let error_mv = (final - vin) * 1e3
+  let error_mv = (final - input_level) * 1e3
   echo "wake_us = $&wake_us"
   echo "error_mv = $&error_mv"
 end
