@@ -3,8 +3,8 @@ Craholt hold pedestal at the second refresh
 .include $ROOT/spice/sample_hold.spice
 .param vin = 0.3
 .param window = 1.75u
-.param first_refresh = 10u
-.param second_refresh = 16u
+.param first_refresh = 4u
+.param second_refresh = 7u
 
 * SUPPLIES
 vdda vdda 0 {vdd}
@@ -16,7 +16,7 @@ rref reference vin 5k
 
 * LOGIC
 * The macro stays awake, so the buffer's input pair loads the hold through both edges.
-venable_in enable_in 0 pwl(0 0 1u 0 1.0002u {vddd})
+venable_in enable_in 0 pwl(0 0 0.5u 0 0.5002u {vddd})
 xenable_driver enable enable_in vddd 0 sg13g2_buf_2
 vsample_in sample_in 0 pwl(0 0
 + {first_refresh} 0 {first_refresh+0.2n} {vddd} {first_refresh+window} {vddd} {first_refresh+window+0.2n} 0
@@ -39,7 +39,7 @@ cload vout 0 10p
 .options reltol=1e-5 vntol=1e-8 abstol=1e-14 method=gear
 .control
 save v(xdut.hold) v(sample) v(xdut.xcore.ck) v(xdut.xcore.ckb) v(xdut.xcore.clamp_n) v(high) v(low) v(half)
-tran 1n 18.4u
+tran 1n 9.2u 0 10n
 
 * EDGES OF THE SECOND SAMPLING EDGE
 meas tran sampling_edge when v(sample)=v(half) fall=2

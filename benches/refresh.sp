@@ -40,7 +40,7 @@ meas tran sampling_edge when v(sample)=v(half) fall=1
 let probe = sampling_edge - 5n
 meas tran error_at_edge find error at=$&probe
 meas tran settle_time when error=1e-4 fall=last from=$&sample_rise to=$&probe
-if (error_at_edge < 1e-4)
+if error_at_edge lt 1e-4
   let settle_us = (settle_time - sample_rise) * 1e6
   let edge_error_uv = error_at_edge * 1e6
   echo "settle_us = $&settle_us"

@@ -6,6 +6,7 @@ Craholt wake after a 100 us hold, sequencer acting
 .param vin = 0.3
 .param wake_time = 112u
 .csparam input_level = {vin}
+.csparam logic_half = {vddd/2}
 
 * CONTROLS
 * The first refresh after reset samples near 12 us, so the hold is 100 us old at the wake.
@@ -28,7 +29,7 @@ meas tran final avg v(vout) from=140u to=142u
 let deviation = abs(v(vout) - final)
 meas tran settle_time when deviation=1e-3 fall=last from=$&wake_rise
 meas tran end_deviation max deviation from=140u to=142u
-if end_deviation < 1e-3
+if end_deviation lt 1e-3
   let wake_us = (settle_time - wake_rise) * 1e6
   let error_mv = (final - input_level) * 1e3
   echo "wake_us = $&wake_us"
@@ -37,7 +38,7 @@ end
 let hold_age_us = (wake_rise - sampling_edge) * 1e6
 let ready_us = (ready_rise - wake_rise) * 1e6
 let wake_sampling_edges = 0
-if sample_peak > vddd/2
+if sample_peak gt logic_half
   let wake_sampling_edges = 1
 end
 echo "hold_age_us = $&hold_age_us"

@@ -28,7 +28,7 @@ T {MUP: NMOS pull-up: ckb high is vdda - Vth, cuts M2S gate tunnelling} 1140 545
 T {MDN: ckb pull-down, equal to MUP} 1140 795 0 0 0.16 0.16 {}
 T {MKPA: NOR pull-up stack, widened} 1540 45 0 0 0.16 0.16 {}
 T {MKPB: ck rises only once delayed ckb is low} 1540 295 0 0 0.16 0.16 {}
-T {MKNA: ck falls first; sets its 0.2 ns fall edge} 1540 545 0 0 0.16 0.16 {}
+T {MKNA: ck falls first, in 0.1 ns; a fast fall leaves less M1S charge on the hold} 1540 545 0 0 0.16 0.16 {}
 T {MKNB: holds ck low while ckb is high} 1540 795 0 0 0.16 0.16 {}
 T {MD1P: long L gives about 1 ns a stage of non-overlap} 1940 45 0 0 0.16 0.16 {}
 T {MD1N: long L delay stage} 1940 295 0 0 0.16 0.16 {}
@@ -262,7 +262,7 @@ C {devices/lab_pin.sym} 1620 220 0 1 {name=p170 sig_type=std_logic lab=ck_pull}
 C {devices/lab_pin.sym} 1620 250 0 1 {name=p171 sig_type=std_logic lab=vdda}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1600 500 0 0 {name=MKNA
 l=0.13u
-w=0.15u
+w=0.5u
 ng=1
 m=1
 model=sg13_lv_nmos
