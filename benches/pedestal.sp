@@ -51,8 +51,8 @@ meas tran ckb_start when v(xdut.xcore.ckb)=v(low) rise=1 from=$&search_from
 meas tran clamp_middle when v(xdut.xcore.clamp_n)=v(half) fall=1 from=$&search_from
 
 * HOLD NODE AROUND THE EDGE
-* before: just ahead of ck leaving vdda; gap: between ck low and ckb rising;
-* ckb edge: just before the clamp pulls mid up; after: 200 to 400 ns past ck
+* Samples are taken just before ck leaves vdda, in the non-overlap gap, just before the
+* clamp pulls mid up, and averaged from 200 to 400 ns after ck falls.
 let before_time = ck_start - 0.5n
 let gap_time = (ck_end + ckb_start) / 2
 let ckb_time = clamp_middle - 0.3n

@@ -17,6 +17,9 @@ vwake wake 0 pwl(0 0 {wake_time} 0 {wake_time+1n} {vddd})
 xdut vin vout sample enable vdda 0 sample_hold
 cload vout 0 10p
 
+* The hold node starts empty; a floating hold can fail the operating point at these tolerances.
+.ic v(xdut.hold)=0
+
 .options reltol=1e-5 vntol=1e-8 abstol=1e-14 method=gear
 .control
 save v(vout) v(sample) v(ready) v(wake) v(half)

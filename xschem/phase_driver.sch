@@ -10,13 +10,14 @@ T {CKB AND-OR-INVERT} 760 -100 0 0 0.3 0.3 {}
 T {CKB OUTPUT} 1160 -100 0 0 0.3 0.3 {}
 T {CK NOR} 1560 -100 0 0 0.3 0.3 {}
 T {NON-OVERLAP DELAYS} 1960 -100 0 0 0.3 0.3 {}
+T {Typed out by phase_driver.py} -400 -300 0 0 0.3 0.3 {}
 T {MSNP: sample inverter pull-up, twice the NMOS width} -60 45 0 0 0.16 0.16 {}
 T {MSNN: sample inverter pull-down, minimum size} -60 295 0 0 0.16 0.16 {}
 T {MCPA: clamp_n rises on sample at once} 340 45 0 0 0.16 0.16 {}
 T {MCPB: clamp_n NAND pull-up on delayed ckb} 340 295 0 0 0.16 0.16 {}
 T {MCNA: stacked pull-down, doubled width} 340 545 0 0 0.16 0.16 {}
 T {MCNB: clamp_n falls a delay after ckb rises} 340 795 0 0 0.16 0.16 {}
-T {MBPA: AOI pull-up stack, 3 high, widened} 740 45 0 0 0.16 0.16 {}
+T {MBPA: AOI pull-up, widened for the three-high stack} 740 45 0 0 0.16 0.16 {}
 T {MBPB: AOI pull-up in parallel with MBPA} 740 295 0 0 0.16 0.16 {}
 T {MBPC: ckb rises only once delayed ck is low} 740 545 0 0 0.16 0.16 {}
 T {MBNA: ckb falls once clamp_n has risen} 740 795 0 0 0.16 0.16 {}
@@ -24,11 +25,11 @@ T {MBNB: stacked with MBNA, doubled width} 740 1045 0 0 0.16 0.16 {}
 T {MBNC: keeps ckb low while ck is high} 740 1295 0 0 0.16 0.16 {}
 T {MLP: inverter for the ckb pull-down gate} 1140 45 0 0 0.16 0.16 {}
 T {MLN: inverter pull-down, minimum size} 1140 295 0 0 0.16 0.16 {}
-T {MUP: NMOS pull-up: ckb high is vdda - Vth, cuts M2S gate tunnelling} 1140 545 0 0 0.16 0.16 {}
+T {MUP: NMOS pull-up sets ckb high at vdda - Vth to cut M2S gate tunnelling} 1140 545 0 0 0.16 0.16 {}
 T {MDN: ckb pull-down, equal to MUP} 1140 795 0 0 0.16 0.16 {}
 T {MKPA: NOR pull-up stack, widened} 1540 45 0 0 0.16 0.16 {}
 T {MKPB: ck rises only once delayed ckb is low} 1540 295 0 0 0.16 0.16 {}
-T {MKNA: ck falls first, in 0.1 ns; a fast fall leaves less M1S charge on the hold} 1540 545 0 0 0.16 0.16 {}
+T {MKNA: ck falls first, in 0.1 ns, which leaves less M1S charge on the hold} 1540 545 0 0 0.16 0.16 {}
 T {MKNB: holds ck low while ckb is high} 1540 795 0 0 0.16 0.16 {}
 T {MD1P: long L gives about 1 ns a stage of non-overlap} 1940 45 0 0 0.16 0.16 {}
 T {MD1N: long L delay stage} 1940 295 0 0 0.16 0.16 {}
