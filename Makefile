@@ -6,7 +6,7 @@ CONFIG ?= signoff/sample_hold.toml
 BENCH ?= wake
 CORNER ?= typical
 
-.PHONY: all netlists rtl bench signoff test schematics-check tolerance clean
+.PHONY: all netlists rtl bench signoff test schematics-check tolerance review clean
 all: netlists rtl
 
 # NETLISTS
@@ -69,6 +69,20 @@ tolerance: all
 	@for bench in $(TOLERANCE_BENCHES); do for tol in $(TOLERANCES); do \
 	  signoff sim build/tolerance/config.toml $$bench-$$tol --corner typical --out build/tolerance/$$bench-$$tol -j 1; \
 	done; done | tee build/tolerance/summary.txt
+
+# REVIEW RUNS
+# Hold leakage of the sleeping core at 85 C at every corner, buffer headroom at the two extremes.
+LEAKAGE_CORNERS := typical slow_cold fast_hot fast_hot_low
+HEADROOM_CORNERS := slow_cold fast_hot_low
+
+review: all
+	@mkdir -p build/review
+	@for corner in $(LEAKAGE_CORNERS); do \
+	  signoff sim $(CONFIG) hold_leakage --corner $$corner --at temp=85 --at vin=0.25,0.35 --out build/review/hold_leakage-$$corner -j 1; \
+	done | tee build/review/summary.txt
+	@for corner in $(HEADROOM_CORNERS); do \
+	  signoff sim $(CONFIG) buffer_headroom --corner $$corner --out build/review/buffer_headroom-$$corner -j 1; \
+	done | tee -a build/review/summary.txt
 
 signoff: all
 	signoff run $(CONFIG)

@@ -18,3 +18,19 @@ Bias
 - The first cut leaked 3 nA at typical and 83 nA at fast_hot while disabled, through the K = 4 leg and the pbias pull-up. In this kit an NMOS at L = 0.5 to 2 um leaks about ten times more off current per um than at L = 0.13 um. A short series switch in the K = 4 leg and short disable devices give 0.36 nA at typical and 6 nA at fast_hot.
 - Without its start-up capacitor the core stays at about 20 pA at slow_cold, and at typical it starts on leakage alone after 2 us. A bench that took the settled current from its own tail would pass both cases, so the startup bench compares every final current with a copy forced into its operating state and prints no start-up figure when they differ by more than 10%.
 - The start-up capacitor pulls its node below vss when enable falls. The inverter that drives it has a weak pull-down (L = 2 um), which limits the undershoot to 41 mV.
+
+Hold core
+---------
+
+- With MR3's gate at vss, as first planned, MR1 won against MR3 through MR3's body effect and the T's midpoint settled at 84 mV, below the hold. Droop was -15 mV/ms at fast_hot. MR3's gate now sits at vdda, so the shunt leg holds the midpoint near vdda and MR2 sees a negative gate-source voltage in hold.
+- With ckb at full vdda in hold, M2S's gate tunnelling current alone gave +4.7 mV/ms at fast_hot, vin 0.3 V. ckb is now pulled up by an NMOS and sits near vdda - Vth, which cuts the droop to 1.3 mV/ms there. ckb keeps creeping up after the edge (0.85 V at 100 ns, 0.95 V at 3 us, typical), which moves the hold by about 0.01 mV a decade of time, so the pedestal bench averages the hold from 200 to 400 ns after ck falls.
+- The first phase driver had no delay in its cross-coupled loop and gave no non-overlap. Two-inverter delays with L = 2 um give about 2.5 ns.
+- A ck fall of 1 ns gave a pedestal of -0.054 mV against -0.039 mV for 0.1 ns, so ck falls fast.
+- At 0.7 um the switch refreshed in 1.62 us at slow_cold and vin 0.35 V, too close to the 1.75 us window. At 0.8 um it takes 1.44 us.
+- With reltol 1e-5 and vntol 1e-8 and the hold node floating, the operating point sometimes fails, and a tiny change to a netlist makes it pass again. Every bench that tightens tolerances starts the hold with `.ic`.
+
+Sequencer in the transistor benches
+-----------------------------------
+
+- The first wake run sampled after 19 clocks instead of 39. The adc_bridge passed X while the clock crossed the band between in_low and in_high, and Verilog counts both 0 to X and X to 1 as rising edges, so every flip-flop saw two clocks a period. The bridge now has one threshold at mid-supply.
+- The wake bench's control block cannot read a `.param`, so vin and the logic threshold reach it through `.csparam`.
