@@ -6,7 +6,7 @@ CONFIG ?= signoff/sample_hold.toml
 BENCH ?= wake
 CORNER ?= typical
 
-.PHONY: all netlists rtl bench signoff test schematics-check tolerance review clean
+.PHONY: all netlists rtl bench signoff test schematics-check tolerance review crossings clean
 all: netlists rtl
 
 # NETLISTS
@@ -83,6 +83,19 @@ review: all
 	@for corner in $(HEADROOM_CORNERS); do \
 	  signoff sim $(CONFIG) buffer_headroom --corner $$corner --out build/review/buffer_headroom-$$corner -j 1; \
 	done | tee -a build/review/summary.txt
+
+# CROSSINGS
+# The shortest bench of each block at the corners that the specification's ranges allow
+# beyond the four sign-off corners. The corner table lives in benches/crossings.toml.
+CROSSINGS := slow_hot fast_cold slow_passives_fast fast_passives_slow logic_low
+CROSSING_BENCHES := refresh pedestal loop startup
+
+crossings: all
+	@mkdir -p build/crossings
+	@printf 'include = ["$(CONFIG)", "benches/crossings.toml"]\n' > build/crossings/config.toml
+	@for corner in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do \
+	  signoff sim build/crossings/config.toml $$bench --corner $$corner --samples 0 --out build/crossings/$$bench-$$corner -j 1; \
+	done; done | tee build/crossings/summary.txt
 
 signoff: all
 	signoff run $(CONFIG)

@@ -90,3 +90,16 @@ A second reading of the plan found three more cases.
      - blocks bias_startup rows
      - The settled current is taken from a separate run forced into the operating state; both start-up figures are withheld when the final current differs from it by more than 10%.
      - startup bench
+
+Results of the review runs
+--------------------------
+
+All on the schematic. The sign-off figures come from ``make signoff``; the others from ``make review`` and ``make tolerance``, all of 2026-12-25.
+
+- R1: the wake bench prints a hold age of 100.0 us at the wake and no sampling edge between wake and ready, at every corner and input. ``make test`` passes its timer-expiry cases.
+- R2, R4: hold_core asleep at 85 C with the hold forced (``make review``). The total current into the hold is at most 18.9 pA (fast_hot, vin 0.25 V, 1.9 mV/ms at 10 pF), of which 16.4 pA is M2S gate current. M1S carries 1.6 pA there, and less than 0.25 pA at the other corners. The droop row is met at every corner, worst 1.87 mV/ms.
+- R3: MR2 carries 0.95 pA against M1S's 1.6 pA at fast_hot, vin 0.25 V, and 0.5 to 0.7 times M1S's current at the other corners at that input, so the auxiliary path is not held to a tenth of the main path. Both are small next to M2S's gate current and the droop row is met, but the criterion is missed and stays on the pending list.
+- R5: the pedestal bench prints the hold at -0.10 mV in the non-overlap gap and -0.06 mV after the ckb edge at typical, vin 0.3 V, with a final pedestal of -0.042 mV at worst over the corners.
+- R6: the buffer's well voltage in sleep stays within 3 to 14 uV of vss through the droop window.
+- R7: headroom above Vdsat (``make review``). Tail at slow_cold, vin 0.35 V: 122 mV. Output NMOS at fast_hot_low, vin 0.25 V: 58 mV. Both meet the 50 mV rule, the second with little room.
+- R8: at typical and vin 0.3 V (``make tolerance``), refresh gives 0.67477, 0.67481 and 0.67481 us at reltol 1e-3, 1e-5 and 1e-6, and the wake bench gives an error of -0.0320, -0.0323 and -0.0323 mV with a wake time of 1.084 us at all three. The last two agree.

@@ -57,7 +57,7 @@ The project needs `signoff`, the sign-off command installed on the design machin
 
 | Folder | Contents |
 |---|---|
-| xschem/ | leaf cells: hold_switch, phase_driver, hold_capacitor, buffer_amplifier, beta_bias (two typed out by the script beside them) |
+| xschem/ | leaf cells: hold_switch, phase_driver, hold_capacitor, buffer_amplifier, beta_bias (three of them typed out by the Python script of the same name beside them) |
 | spice/ | hand-written levels: hold_core, output_buffer, sample_hold |
 | rtl/ | the sequencer |
 | benches/ | ngspice testbenches and the sequencer's d_cosim harness |
