@@ -34,3 +34,44 @@ Sequencer in the transistor benches
 
 - The first wake run sampled after 19 clocks instead of 39. The adc_bridge passed X while the clock crossed the band between in_low and in_high, and Verilog counts both 0 to X and X to 1 as rising edges, so every flip-flop saw two clocks a period. The bridge now has one threshold at mid-supply.
 - The wake bench's control block cannot read a `.param`, so vin and the logic threshold reach it through `.csparam`.
+
+Crossings outside CI
+--------------------
+
+``make crossings`` runs refresh, pedestal, loop and startup on the schematic at five corners beyond the sign-off set: slow_hot (ss, 1.08 V, 85 C, wcs), fast_cold (ff, 1.32 V, -40 C, bcs), slow_passives_fast (ss, 1.08 V, -40 C, bcs), fast_passives_slow (ff, 1.08 V, 85 C, wcs) and logic_low (tt, vdda 1.32 V, vddd 1.08 V). Every block works at each of them, and in the run of 2026-12-25 every binding figure stays inside its limit:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Refresh, worst (us)
+     - Pedestal, worst (mV)
+     - Phase margin (deg)
+     - Bias start after enable (us)
+   * - slow_hot
+     - 1.24
+     - -0.029
+     - 71.5
+     - 0.071
+   * - fast_cold
+     - 0.55
+     - -0.064
+     - 70.4
+     - 0.042
+   * - slow_passives_fast
+     - 1.18
+     - -0.052
+     - 68.5
+     - 0.069
+   * - fast_passives_slow
+     - 0.90
+     - -0.017
+     - 72.2
+     - 0.041
+   * - logic_low
+     - 0.64
+     - -0.052
+     - 71.4
+     - 0.052
+
+The stretch pedestal of 0.05 mV is missed at fast_cold, slow_passives_fast and logic_low. Wake, droop and supply were not run at the crossings.
