@@ -53,7 +53,7 @@ Operation
 
 Between refreshes the macro sleeps with its bias and buffer off and vout at vss. A refresh is started by a timer every 640 clocks (160 us) counted from the last sampling edge. The sequencer raises enable and reference_request, waits 32 clocks for the bias, the buffer and the reference, opens the sample window for 7 clocks (1.75 us) and returns to sleep 2 clocks after the sampling edge (the falling edge of sample).
 
-A wake request is synchronised in two flip-flops. enable rises, and ready follows 32 clocks after enable. A wake does not sample. A refresh that falls due during a wake starts once ready is high, waits 20 clocks for the reference alone, and leaves ready high.
+A wake request is synchronised in two flip-flops. enable rises, and ready follows 32 clocks after enable, 8.5 us after wake in the wake bench at typical (schematic). vout is within 1 mV of its final value well before ready, after 1.1 to 1.6 us over the corners. A wake does not sample. A refresh that falls due during a wake starts once ready is high, waits 20 clocks for the reference alone, and leaves ready high.
 
 After reset the hold is stale. The first refresh starts at once, and a wake that arrives before its sampling edge raises ready only 8 clocks (2 us) after that edge, about 12 us after reset release.
 
