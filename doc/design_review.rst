@@ -34,7 +34,7 @@ First round
      - M2S is inverted through the hold with about 0.97 V across its oxide, 20 to 40 pA of gate current into the hold.
      - risks droop
      - Leakage budget line; all four switch devices at L = 0.13 um and W sized from Ron.
-     - hold_leakage bench (M2S gate lead); droop printed signed
+     - hold_leakage bench (M2S gate current); droop printed signed
    * - R5
      - The auxiliary inner node floats behind the pseudo-resistor, so overlap and channel terms of M2S do not cancel M1S's share.
      - risks pedestal, pedestal_mismatch
