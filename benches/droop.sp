@@ -27,9 +27,9 @@ vhalf half 0 {vddd/2}
 xdut vin vout sample enable vdda 0 sample_hold
 cload vout 0 10p
 
-* Start the hold near its final value. A floating hold node otherwise makes the operating
-* point fail at these tolerances.
-.ic v(xdut.hold)={vin}
+* The hold starts empty, so only a refresh brings it to the input. A floating hold node
+* can also fail the operating point at these tolerances.
+.ic v(xdut.hold)=0
 
 .options reltol=1e-5 vntol=1e-8 abstol=1e-14 method=gear
 .control

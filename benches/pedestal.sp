@@ -2,6 +2,7 @@ Craholt hold pedestal at the second refresh
 
 .include $ROOT/spice/sample_hold.spice
 .param vin = 0.3
+.csparam input_level = {vin}
 .param window = 1.75u
 .param first_refresh = 4u
 .param second_refresh = 7u
@@ -32,9 +33,9 @@ vhalf half 0 {vdd/2}
 xdut vin vout sample enable vdda 0 sample_hold
 cload vout 0 10p
 
-* Start the hold near its final value. A floating hold node otherwise makes the operating
-* point fail at these tolerances.
-.ic v(xdut.hold)={vin}
+* The hold starts empty, so only a refresh brings it to the input. A floating hold node
+* can also fail the operating point at these tolerances.
+.ic v(xdut.hold)=0
 
 .options reltol=1e-5 vntol=1e-8 abstol=1e-14 method=gear
 .control
@@ -63,8 +64,9 @@ meas tran hold_gap find v(xdut.hold) at=$&gap_time
 meas tran hold_ckb find v(xdut.hold) at=$&ckb_time
 meas tran hold_after avg v(xdut.hold) from=$&after_from to=$&after_to
 
-* Print only when the phases came in the designed order.
-if (ck_start < ck_end) & (ck_end < ckb_start) & (ckb_start < clamp_middle) & (clamp_middle < after_from)
+* Print only when the hold tracked the input and the phases came in the designed order.
+let tracking_error = abs(hold_before - input_level)
+if (tracking_error < 1m) & (ck_start < ck_end) & (ck_end < ckb_start) & (ckb_start < clamp_middle) & (clamp_middle < after_from)
   let pedestal_mv = (hold_after - hold_before) * 1e3
   let gap_mv = (hold_gap - hold_before) * 1e3
   let ckb_edge_mv = (hold_ckb - hold_before) * 1e3
