@@ -2,6 +2,7 @@ Craholt analog supply current, awake and asleep
 
 .include $ROOT/spice/sample_hold.spice
 .param vin = 0.3
+.csparam input_level = {vin}
 
 * SUPPLIES
 vdda vdda 0 {vdd}
@@ -24,13 +25,25 @@ cload vout 0 10p
 
 .options reltol=1e-4 method=gear
 .control
-save i(vdda)
+save i(vdda) v(vout) v(xdut.hold)
 tran 5n 150u
 meas tran active_current avg i(vdda) from=20u to=29u
 meas tran sleep_current avg i(vdda) from=110u to=150u
-let active_ua = -active_current * 1e6
-let sleep_na = -sleep_current * 1e9
-echo "active_ua = $&active_ua"
-echo "sleep_na = $&sleep_na"
+meas tran awake_output find v(vout) at=29u
+meas tran asleep_output find v(vout) at=150u
+meas tran asleep_hold find v(xdut.hold) at=150u
+
+* A current counts only in the state it belongs to: awake with the output following
+* the sampled input, asleep with the output at vss and the sample still held.
+let awake_error = abs(awake_output - input_level)
+let hold_error = abs(asleep_hold - input_level)
+if awake_error lt 1m
+  let active_ua = -active_current * 1e6
+  echo "active_ua = $&active_ua"
+end
+if (abs(asleep_output) lt 10m) & (hold_error lt 10m)
+  let sleep_na = -sleep_current * 1e9
+  echo "sleep_na = $&sleep_na"
+end
 .endc
 .end

@@ -32,7 +32,10 @@ meas tran final avg v(vout) from=140u to=142u
 let deviation = abs(v(vout) - final)
 meas tran settle_time when deviation=1e-3 fall=last from=$&wake_rise
 meas tran end_deviation max deviation from=140u to=142u
-if end_deviation lt 1e-3
+meas tran asleep_output find v(vout) at=$&wake_rise
+
+* A wake time counts only from a sleeping output at vss.
+if (end_deviation lt 1e-3) & (abs(asleep_output) lt 10m)
   let wake_us = (settle_time - wake_rise) * 1e6
   let error_mv = (final - input_level) * 1e3
   echo "wake_us = $&wake_us"

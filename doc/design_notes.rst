@@ -1,7 +1,7 @@
 Design notes
 ============
 
-Each design failure met on the way, with its cause and fix. Figures are from the schematic unless stated.
+Each design failure met on the way, with its cause and fix. Figures are from the schematic. Those in the failure notes come from single-corner runs made while designing, on earlier versions of the cells, and no make target reproduces them. The crossing table is from ``make crossings``.
 
 Output buffer
 -------------
