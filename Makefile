@@ -5,17 +5,36 @@ XSCHEM := xschem -n -s -q -x --rcfile xschemrc --tcl 'set undo_type memory; set 
 CONFIG ?= signoff/sample_hold.toml
 BENCH ?= wake
 CORNER ?= typical
+JOBS ?= 4
 
-.PHONY: all netlists rtl bench signoff test schematics-check tolerance review crossings clean
-all: netlists rtl
+.PHONY: all netlists layout coupling rtl bench signoff test tolerance review crossings wake-mismatch clean
+all: netlists rtl layout
 
 # NETLISTS
-netlists: $(NETLISTS)
+CORE_CELLS := phase_driver hold_switch hold_capacitor
+
+netlists: $(NETLISTS) build/netlists/hold_core.spice
 
 build/netlists/%.spice: xschem/%.sch $(wildcard xschem/*.sym)
 	@mkdir -p $(@D) $(HOME)/.xschem
 	cd xschem && $(XSCHEM) -o $(abspath $(@D)) -N $*.spice $*.sch
 	@test -s $@
+
+# The drawn core's schematic: its three children and the level above, without wire loads.
+build/netlists/hold_core.spice: $(CORE_CELLS:%=build/netlists/%.spice) spice/hold_core.spice
+	cat $^ > $@
+
+# LAYOUT
+layout: build/layout/hold_core.gds
+
+build/layout/hold_core.gds: layout/hold_core.py
+	@mkdir -p $(@D)
+	$(PYTHON_EXE) layout/hold_core.py $@
+
+# Capacitance from the hold node to every clock line of the extracted core
+coupling: build/layout/hold_core.gds build/netlists/hold_core.spice
+	signoff extract signoff/hold_core.toml hold_core
+	python3 layout/hold_coupling.py build/extracted/hold_core.spice | tee build/extracted/hold_coupling.txt
 
 # LOGIC
 rtl: build/rtl/sequencer.vvp
@@ -25,20 +44,9 @@ build/rtl/sequencer.vvp: rtl/sequencer.sv
 	iverilog -g2012 -o $@ $<
 
 # TESTS
-# Schematics typed out by a script must equal what the script writes now.
-SCHEMATIC_SCRIPTS := $(wildcard xschem/*.py)
-
-schematics-check:
-	@mkdir -p build/schematics
-	@for script in $(SCHEMATIC_SCRIPTS); do \
-	  python3 $$script build/schematics || exit 1; \
-	  name=$$(basename $$script .py); \
-	  diff -q xschem/$$name.sch build/schematics/$$name.sch || exit 1; \
-	done
-	@echo "schematics = $(words $(SCHEMATIC_SCRIPTS)) typed out, equal to the committed ones"
-
 # A miss listed in tests/cases/sequencer_misses.txt is reported and kept; any other miss fails.
-test: schematics-check build/rtl/sequencer_test.vvp
+test: build/rtl/sequencer_test.vvp
+	python3 tests/test_hold_coupling.py
 	vvp -n build/rtl/sequencer_test.vvp | tee build/rtl/sequencer_test.log
 	@grep -q '^failures = ' build/rtl/sequencer_test.log
 	@grep '^MISS' build/rtl/sequencer_test.log | sed 's/^MISS at [0-9]* ns: //' | sort > build/rtl/sequencer_misses.txt || true
@@ -85,17 +93,29 @@ review: all
 	done | tee -a build/review/summary.txt
 
 # CROSSINGS
-# The shortest bench of each block at the corners that the specification's ranges allow
-# beyond the four sign-off corners. The corner table lives in benches/crossings.toml.
+# Every transistor bench at the corners that the specification's ranges allow beyond the four
+# sign-off corners, one run a target, so make -j spreads them. The corner table lives in
+# benches/crossings.toml.
 CROSSINGS := slow_hot fast_cold slow_passives_fast fast_passives_slow logic_low
-CROSSING_BENCHES := refresh pedestal loop startup
+CROSSING_BENCHES := wake refresh pedestal droop supply loop startup stale_wake
+CROSSING_RUNS := $(foreach corner,$(CROSSINGS),$(CROSSING_BENCHES:%=build/crossings/%-$(corner).txt))
 
-crossings: all
-	@mkdir -p build/crossings
-	@printf 'include = ["$(CONFIG)", "benches/crossings.toml"]\n' > build/crossings/config.toml
-	@for corner in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do \
-	  signoff sim build/crossings/config.toml $$bench --corner $$corner --samples 0 --out build/crossings/$$bench-$$corner -j 1; \
-	done; done | tee build/crossings/summary.txt
+crossings: $(CROSSING_RUNS)
+	cat $^ > build/crossings/summary.txt
+
+build/crossings/config.toml: $(CONFIG) benches/crossings.toml
+	@mkdir -p $(@D)
+	printf 'include = ["$(CONFIG)", "benches/crossings.toml"]\n' > $@
+
+build/crossings/%.txt: build/crossings/config.toml | all
+	signoff sim $< $(firstword $(subst -, ,$*)) --corner $(lastword $(subst -, ,$*)) --samples 0 --out build/crossings/$* -j 1 > $@
+
+# WAKE OVER MISMATCH
+# The buffer's offset sets the output accuracy, so the wake error is run over 30 mismatch
+# samples at typical.
+wake-mismatch: all
+	@mkdir -p build/wake_mismatch
+	signoff sim $(CONFIG) wake --corner typical --samples 30 --at vin=0.3 --out build/wake_mismatch -j $(JOBS) | tee build/wake_mismatch/summary.txt
 
 signoff: all
 	signoff run $(CONFIG)

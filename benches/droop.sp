@@ -47,6 +47,13 @@ meas tran well_start find v(xdut.xbuffer.xamplifier.tail) at=$&window_start
 meas tran well_end find v(xdut.xbuffer.xamplifier.tail) at=$&window_end
 meas tran held_input find v(reference) at=11u
 
+* HOLD STEP AT SLEEP ENTRY
+* The input pair's channel charge leaves the hold when enable falls; 5 us later the step is over.
+let before_sleep = sleep_time - 0.1u
+let after_sleep = sleep_time + 5u
+meas tran hold_awake find v(xdut.hold) at=$&before_sleep
+meas tran hold_asleep find v(xdut.hold) at=$&after_sleep
+
 * LEAKAGE PATHS at the end of the window, current into the device at its hold-side source
 * (reachable on the schematic only, so these two may fail on an extracted core)
 meas tran m1s_current find @n.xdut.xcore.xswitch.xm1s.nsg13_lv_nmos[ise] at=$&window_end
@@ -61,7 +68,9 @@ if (sleep_time > 12u) & (sleep_time < 13u) & (abs(hold_start - held_input) < 10m
   echo "droop_signed_mv_per_ms = $&droop_signed_mv_per_ms"
   echo "droop_mv_per_ms = $&droop_mv_per_ms"
   echo "well_mv = $&well_mv"
+  let sleep_step_mv = (hold_asleep - hold_awake) * 1e3
   echo "well_change_mv = $&well_change_mv"
+  echo "sleep_step_mv = $&sleep_step_mv"
 end
 .endc
 .end

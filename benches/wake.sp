@@ -22,7 +22,7 @@ cload vout 0 10p
 
 .options reltol=1e-5 vntol=1e-8 abstol=1e-14 method=gear
 .control
-save v(vout) v(sample) v(ready) v(wake) v(half)
+save v(vout) v(xdut.hold) v(sample) v(ready) v(wake) v(half)
 tran 5n 142u
 meas tran wake_rise when v(wake)=v(half) rise=1
 meas tran sampling_edge when v(sample)=v(half) fall=1
@@ -33,13 +33,24 @@ let deviation = abs(v(vout) - final)
 meas tran settle_time when deviation=1e-3 fall=last from=$&wake_rise
 meas tran end_deviation max deviation from=140u to=142u
 meas tran asleep_output find v(vout) at=$&wake_rise
+meas tran peak_output max v(vout) from=$&wake_rise to=142u
+
+* HOLD STEP AT WAKE
+* The input pair's channel charge returns to the hold when the buffer wakes.
+let before_wake = wake_rise - 0.1u
+meas tran hold_asleep find v(xdut.hold) at=$&before_wake
+meas tran hold_awake avg v(xdut.hold) from=140u to=142u
 
 * A wake time counts only from a sleeping output at vss.
 if (end_deviation lt 1e-3) & (abs(asleep_output) lt 10m)
   let wake_us = (settle_time - wake_rise) * 1e6
   let error_mv = (final - input_level) * 1e3
+  let overshoot_mv = (peak_output - final) * 1e3
+  let wake_step_mv = (hold_awake - hold_asleep) * 1e3
   echo "wake_us = $&wake_us"
   echo "error_mv = $&error_mv"
+  echo "overshoot_mv = $&overshoot_mv"
+  echo "wake_step_mv = $&wake_step_mv"
 end
 let hold_age_us = (wake_rise - sampling_edge) * 1e6
 let ready_us = (ready_rise - wake_rise) * 1e6

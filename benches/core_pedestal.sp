@@ -1,0 +1,70 @@
+Craholt hold pedestal of the hold core alone at the second refresh
+
+.include $ROOT/spice/output_buffer.spice
+.include $ROOT/build/netlists/buffer_amplifier.spice
+.include $ROOT/build/netlists/beta_bias.spice
+.param vin = 0.3
+.csparam input_level = {vin}
+.param window = 1.75u
+.param first_refresh = 4u
+.param second_refresh = 7u
+
+* SUPPLIES
+vdda vdda 0 {vdd}
+vddd vddd 0 {vddd}
+
+* REFERENCE, settled, through the PMU's 5 kOhm
+vref reference 0 {vin}
+rref reference vin 5k
+
+* LOGIC
+venable_in enable_in 0 pwl(0 0 0.5u 0 0.5002u {vddd})
+xenable_driver enable enable_in vddd 0 sg13g2_buf_2
+vsample_in sample_in 0 pwl(0 0
++ {first_refresh} 0 {first_refresh+0.2n} {vddd} {first_refresh+window} {vddd} {first_refresh+window+0.2n} 0
++ {second_refresh} 0 {second_refresh+0.2n} {vddd} {second_refresh+window} {vddd} {second_refresh+window+0.2n} 0)
+xsample_driver sample sample_in vddd 0 sg13g2_buf_2
+
+* thresholds on the vdda phases
+vhigh high 0 {0.9*vdd}
+vlow low 0 {0.1*vdd}
+vhalf half 0 {vdd/2}
+
+* CORE AND ITS NEXT STAGE
+* The awake output buffer loads the hold through both edges, as in the macro.
+xcore vin hold sample vdda 0 hold_core
+xbuffer hold vout nbias enable vdda 0 output_buffer
+xbias enable nbias vdda 0 beta_bias
+cload vout 0 10p
+
+.ic v(hold)=0
+
+.options reltol=1e-5 vntol=1e-8 abstol=1e-14 method=gear
+.control
+save v(hold) v(sample) v(xcore.ck) v(xcore.ckb) v(xcore.clamp_n) v(high) v(low) v(half)
+tran 1n 9.2u 0 10n
+
+* EDGES OF THE SECOND SAMPLING EDGE
+meas tran sampling_edge when v(sample)=v(half) fall=2
+let search_from = sampling_edge - 5n
+meas tran ck_start when v(xcore.ck)=v(high) fall=1 from=$&search_from
+meas tran ck_middle when v(xcore.ck)=v(half) fall=1 from=$&search_from
+meas tran ck_end when v(xcore.ck)=v(low) fall=1 from=$&search_from
+meas tran ckb_start when v(xcore.ckb)=v(low) rise=1 from=$&search_from
+meas tran clamp_middle when v(xcore.clamp_n)=v(half) fall=1 from=$&search_from
+
+* HOLD NODE AROUND THE EDGE
+let before_time = ck_start - 0.5n
+let after_from = ck_middle + 200n
+let after_to = ck_middle + 400n
+meas tran hold_before find v(hold) at=$&before_time
+meas tran hold_after avg v(hold) from=$&after_from to=$&after_to
+
+* Print only when the hold tracked the input and the phases came in the designed order.
+let tracking_error = abs(hold_before - input_level)
+if (tracking_error < 1m) & (ck_start < ck_end) & (ck_end < ckb_start) & (ckb_start < clamp_middle) & (clamp_middle < after_from)
+  let pedestal_mv = (hold_after - hold_before) * 1e3
+  echo "pedestal_mv = $&pedestal_mv"
+end
+.endc
+.end

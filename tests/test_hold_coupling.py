@@ -1,0 +1,58 @@
+import os
+import subprocess
+import sys
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+SCRIPT = os.path.join(ROOT, "layout", "hold_coupling.py")
+CASES = os.path.join(ROOT, "tests", "cases")
+
+
+def run(*arguments):
+    return subprocess.run([sys.executable, SCRIPT, *arguments], capture_output=True, text=True)
+
+
+def figures(output):
+    return {name: float(value) for name, value in (line.split(" = ") for line in output.splitlines())}
+
+
+def known_netlist():
+    # ck to hold in both node orders with two spellings of femto; ckb and a driver node once
+    result = run(os.path.join(CASES, "coupling_known.spice"))
+    assert result.returncode == 0, result.stderr
+    values = figures(result.stdout)
+    assert abs(values["hold_to_ck_ff"] - 0.020) < 1e-9, values
+    assert abs(values["hold_to_ckb_ff"] - 0.200) < 1e-9, values
+    assert values["hold_to_clamp_n_ff"] == 0.0, values
+    assert abs(values["hold_to_xdriver_sample_n_ff"] - 0.030) < 1e-9, values
+    assert abs(values["hold_to_clocks_ff"] - 0.250) < 1e-9, values
+    assert abs(values["hold_to_vss_ff"] - 97.4) < 1e-6, values
+
+
+def garbled_value_fails():
+    result = run(os.path.join(CASES, "coupling_garbled.spice"))
+    assert result.returncode != 0 and "unreadable capacitance" in result.stderr, result
+
+
+def missing_hold_fails():
+    result = run(os.path.join(CASES, "coupling_no_hold.spice"))
+    assert result.returncode != 0 and "not in the netlist" in result.stderr, result
+
+
+def missing_file_fails():
+    result = run(os.path.join(CASES, "no_such_netlist.spice"))
+    assert result.returncode != 0 and result.stdout == "", result
+
+
+CASES_RUN = [known_netlist, garbled_value_fails, missing_hold_fails, missing_file_fails]
+
+if __name__ == "__main__":
+    failed = 0
+    for case in CASES_RUN:
+        try:
+            case()
+            print(f"PASS {case.__name__}")
+        except AssertionError as error:
+            failed += 1
+            print(f"FAIL {case.__name__}: {error}")
+    print(f"hold_coupling: {len(CASES_RUN) - failed} passed, {failed} failed")
+    sys.exit(1 if failed else 0)
