@@ -47,6 +47,7 @@ build/rtl/sequencer.vvp: rtl/sequencer.sv
 # A miss listed in tests/cases/sequencer_misses.txt is reported and kept; any other miss fails.
 test: build/rtl/sequencer_test.vvp
 	python3 tests/test_hold_coupling.py
+	python3 tests/test_hold_leakage_split.py
 	vvp -n build/rtl/sequencer_test.vvp | tee build/rtl/sequencer_test.log
 	@grep -q '^failures = ' build/rtl/sequencer_test.log
 	@grep '^MISS' build/rtl/sequencer_test.log | sed 's/^MISS at [0-9]* ns: //' | sort > build/rtl/sequencer_misses.txt || true
@@ -79,14 +80,16 @@ tolerance: all
 	done; done | tee build/tolerance/summary.txt
 
 # REVIEW RUNS
-# Hold leakage of the sleeping core at 85 C at every corner, buffer headroom at the two extremes.
+# Hold leakage of the sleeping core at 85 C at every corner, extracted and on the schematic,
+# and buffer headroom at the two extremes.
 LEAKAGE_CORNERS := typical slow_cold fast_hot fast_hot_low
 HEADROOM_CORNERS := slow_cold fast_hot_low
 
 review: all
 	@mkdir -p build/review
 	@for corner in $(LEAKAGE_CORNERS); do \
-	  signoff sim $(CONFIG) hold_leakage --corner $$corner --at temp=85 --at vin=0.25,0.35 --out build/review/hold_leakage-$$corner -j 1; \
+	  signoff sim $(CONFIG) hold_leakage_split --corner $$corner --at temp=85 --at vin=0.25,0.35 --out build/review/hold_leakage-$$corner -j 1; \
+	  signoff sim $(CONFIG) hold_leakage_split --corner $$corner --at temp=85 --at vin=0.25,0.35 --schematic --out build/review/hold_leakage_schematic-$$corner -j 1; \
 	done | tee build/review/summary.txt
 	@for corner in $(HEADROOM_CORNERS); do \
 	  signoff sim $(CONFIG) buffer_headroom --corner $$corner --out build/review/buffer_headroom-$$corner -j 1; \
