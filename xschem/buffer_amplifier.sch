@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {buffer_amplifier: two-stage Miller amplifier, PMOS input pair on a PMOS tail, cascoded NMOS mirror, sleep switches on enable_b} 40 -580 0 0 0.3 0.3 {}
+T {buffer_amplifier: two-stage Miller amplifier, PMOS input pair on a PMOS tail, cascoded NMOS mirror, sleep and start switches on hold_low} 40 -580 0 0 0.3 0.3 {}
 T {MC1: half a bias unit
 for the cascode bias} 150 -310 0 0 0.15 0.15 {}
 T {MC2: W/L = 1/4 puts vcas one
@@ -29,23 +29,31 @@ T {M3: mirror at the current density of M5,
 so first sits at mirror; W = 1.2 um leaves
 M5 58 mV above Vdsat at fast_hot_low} 680 190 0 0 0.15 0.15 {}
 T {M4: mirror output} 1210 130 0 0 0.15 0.15 {}
-T {MS1: ties tail and the pair n-well to vss while asleep} 1240 -330 0 0 0.15 0.15 {}
+T {MS1: ties tail and the pair n-well to vss while asleep and during the start} 1240 -330 0 0 0.15 0.15 {}
 T {MEN_P: enable inverter
 on vdda} 1880 -290 0 0 0.15 0.15 {}
 T {MEN_N: long L keeps
 the asleep leakage low} 1880 -160 0 0 0.15 0.15 {}
-T {MS3: keeps M5 off while asleep and
-starts the wake from a known state} 1620 -70 0 0 0.15 0.15 {}
-T {MS2: pulls out to vss
-while asleep} 1980 90 0 0 0.15 0.15 {}
-T {M6: output load at 6x the tail,
-about 17 uA for gm2 near 330 uS} 2200 -420 0 0 0.15 0.15 {}
-T {M5: output NMOS, 12 fingers of M3
-at 12x its current} 2120 210 0 0 0.15 0.15 {}
+T {MS3: ties first to nbias while asleep and during
+the start, so M5 leaves it at its working bias} 1620 -70 0 0 0.15 0.15 {}
+T {MS2: holds out at vss
+while asleep and during the start} 1980 90 0 0 0.15 0.15 {}
+T {M6: output load at 10x the tail, so the output slews
+faster than the Miller loop and M5 never cuts off} 2200 -420 0 0 0.15 0.15 {}
+T {M5: output NMOS, 20 fingers of M3
+at 20x its current} 2120 210 0 0 0.15 0.15 {}
 T {RZ: nulling resistor, about 11 kOhm, zero near the output pole} 1940 400 0 0 0.15 0.15 {}
 T {CC: Miller capacitor, about 1.7 pF:
 1.11 MHz GBW and 73 deg at slow_cold;
 bottom plate on out} 2380 400 0 0 0.15 0.15 {}
+T {START TIMER} 1480 440 0 0 0.2 0.2 {}
+T {MDLY: 1/32 of the bias diode current,
+about 50 nA into CDLY: out holds for 0.6 us
+(fast_hot) to 1.6 us (slow_cold) after enable} 1300 580 0 0 0.15 0.15 {}
+T {MDLYR: empties CDLY while asleep} 1300 720 0 0 0.15 0.15 {}
+T {CDLY: 96 fF} 1680 700 0 0 0.15 0.15 {}
+T {MHLP, MHLN: hold_low falls
+once started passes the inverter threshold} 1880 650 0 0 0.15 0.15 {}
 N 40 -480 100 -480 {lab=vdda}
 N 100 -480 320 -480 {lab=vdda}
 N 320 -480 600 -480 {lab=vdda}
@@ -95,7 +103,7 @@ N 1000 -290 1200 -290 {lab=tail}
 N 1200 -290 1460 -290 {lab=tail}
 N 1460 -260 1460 -230 {lab=vss}
 N 1460 -230 1460 -200 {lab=vss}
-N 1500 -260 1540 -260 {lab=enable_b}
+N 1500 -260 1540 -260 {lab=hold_low}
 N 800 -180 800 -120 {lab=mirror}
 N 800 -120 800 -50 {lab=mirror}
 N 800 -120 1000 -120 {lab=mirror}
@@ -140,8 +148,8 @@ N 2200 370 2360 370 {lab=zero}
 N 2360 310 2360 60 {lab=out}
 N 1740 10 1740 -10 {lab=first}
 N 1740 -10 1600 -10 {lab=first}
-N 1740 40 1740 70 {lab=vss}
-N 1740 70 1740 90 {lab=vss}
+N 1740 40 1700 40 {lab=vss}
+N 1740 70 1740 100 {lab=nbias}
 N 1960 10 1960 -10 {lab=out}
 N 1960 -10 2100 -10 {lab=out}
 N 1960 40 1960 70 {lab=vss}
@@ -159,13 +167,36 @@ N 1640 -260 1640 -200 {lab=enable}
 N 1640 -200 1640 -140 {lab=enable}
 N 1640 -140 1660 -140 {lab=enable}
 N 1640 -200 1620 -200 {lab=enable}
-N 1700 -200 1860 -200 {lab=enable_b}
-N 1860 -200 1860 -320 {lab=enable_b}
-N 1860 -320 1540 -320 {lab=enable_b}
-N 1540 -320 1540 -260 {lab=enable_b}
-N 1860 -200 1860 40 {lab=enable_b}
-N 1780 40 1860 40 {lab=enable_b}
-N 1860 40 1920 40 {lab=enable_b}
+N 1700 -200 1740 -200 {lab=enable_b}
+N 1860 -200 1860 -320 {lab=hold_low}
+N 1860 -320 1540 -320 {lab=hold_low}
+N 1540 -320 1540 -260 {lab=hold_low}
+N 1860 -200 1860 40 {lab=hold_low}
+N 1780 40 1860 40 {lab=hold_low}
+N 1860 40 1920 40 {lab=hold_low}
+N 1480 540 1520 540 {lab=pbias}
+N 1560 480 1560 510 {lab=vdda}
+N 1560 510 1560 540 {lab=vdda}
+N 1560 570 1560 620 {lab=started}
+N 1560 620 1560 650 {lab=started}
+N 1480 680 1520 680 {lab=enable_b}
+N 1560 680 1560 710 {lab=vss}
+N 1560 710 1560 740 {lab=vss}
+N 1560 620 1660 620 {lab=started}
+N 1660 620 1660 630 {lab=started}
+N 1660 690 1660 740 {lab=vss}
+N 1660 620 1740 620 {lab=started}
+N 1740 560 1740 620 {lab=started}
+N 1740 620 1740 680 {lab=started}
+N 1740 560 1760 560 {lab=started}
+N 1740 680 1760 680 {lab=started}
+N 1800 480 1800 530 {lab=vdda}
+N 1800 530 1800 560 {lab=vdda}
+N 1800 590 1800 620 {lab=hold_low}
+N 1800 620 1800 650 {lab=hold_low}
+N 1800 620 1860 620 {lab=hold_low}
+N 1800 680 1800 710 {lab=vss}
+N 1800 710 1800 740 {lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1680 -260 0 0 {name=MEN_P
 l=1u
 w=0.5u
@@ -280,16 +311,16 @@ spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_nmos.sym} 2080 160 0 0 {name=M5
 l=2u
-w=14.4u
-ng=12
+w=24u
+ng=20
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_pmos.sym} 2080 -400 0 0 {name=M6
 l=1u
-w=24u
-ng=6
+w=40u
+ng=10
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -333,6 +364,44 @@ w=34e-6
 l=34e-6
 m=1
 spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1540 540 0 0 {name=MDLY
+l=6u
+w=0.5u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1540 680 0 0 {name=MDLYR
+l=0.13u
+w=0.3u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {sg13g2_pr/cap_cmim.sym} 1660 660 0 0 {name=CDLY
+model=cap_cmim
+w=8e-6
+l=8e-6
+m=1
+spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1780 560 0 0 {name=MHLP
+l=0.13u
+w=0.3u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1780 680 0 0 {name=MHLN
+l=0.13u
+w=0.3u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
 C {devices/ipin.sym} 1280 -210 2 0 {name=p0 lab=inp}
 C {devices/ipin.sym} 720 -210 0 0 {name=p1 lab=inn}
 C {devices/opin.sym} 2480 60 0 0 {name=p2 lab=out}
@@ -347,7 +416,8 @@ C {devices/lab_pin.sym} 930 -20 2 0 {name=l4 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1070 -20 0 0 {name=l5 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 800 170 0 0 {name=l6 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 2100 220 3 0 {name=l7 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 1740 90 3 0 {name=l8 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1740 100 3 0 {name=l8 sig_type=std_logic lab=nbias}
+C {devices/lab_pin.sym} 1700 40 0 0 {name=l30 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1960 90 3 0 {name=l9 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1660 -300 0 0 {name=l10 sig_type=std_logic lab=vdda}
 C {devices/lab_pin.sym} 1740 -90 2 0 {name=l11 sig_type=std_logic lab=vss}
@@ -358,5 +428,15 @@ C {devices/lab_wire.sym} 900 -120 0 0 {name=l23 sig_type=std_logic lab=mirror}
 C {devices/lab_wire.sym} 1420 -120 0 0 {name=l24 sig_type=std_logic lab=first}
 C {devices/lab_wire.sym} 800 30 0 0 {name=l25 sig_type=std_logic lab=mirror_low}
 C {devices/lab_wire.sym} 1200 30 0 1 {name=l26 sig_type=std_logic lab=first_low}
-C {devices/lab_wire.sym} 1860 -100 0 0 {name=l27 sig_type=std_logic lab=enable_b}
+C {devices/lab_wire.sym} 1860 -100 0 0 {name=l27 sig_type=std_logic lab=hold_low}
 C {devices/lab_wire.sym} 2300 370 0 0 {name=l28 sig_type=std_logic lab=zero}
+C {devices/lab_pin.sym} 1740 -200 2 0 {name=l31 sig_type=std_logic lab=enable_b}
+C {devices/lab_pin.sym} 1480 540 0 0 {name=l33 sig_type=std_logic lab=pbias}
+C {devices/lab_pin.sym} 1480 680 0 0 {name=l34 sig_type=std_logic lab=enable_b}
+C {devices/lab_pin.sym} 1560 480 1 0 {name=l35 sig_type=std_logic lab=vdda}
+C {devices/lab_pin.sym} 1800 480 1 0 {name=l36 sig_type=std_logic lab=vdda}
+C {devices/lab_pin.sym} 1560 740 3 0 {name=l37 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1660 740 3 0 {name=l38 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1800 740 3 0 {name=l39 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1860 620 2 0 {name=l40 sig_type=std_logic lab=hold_low}
+C {devices/lab_wire.sym} 1600 620 0 0 {name=l41 sig_type=std_logic lab=started}
