@@ -7,7 +7,7 @@ BENCH ?= wake
 CORNER ?= typical
 JOBS ?= 4
 
-.PHONY: all netlists layout coupling rtl bench signoff test tolerance review crossings wake-mismatch clean
+.PHONY: all netlists layout layout-png coupling rtl bench signoff test tolerance review crossings wake-mismatch clean
 all: netlists rtl layout
 
 # NETLISTS
@@ -30,6 +30,12 @@ layout: build/layout/hold_core.gds
 build/layout/hold_core.gds: layout/hold_core.py
 	@mkdir -p $(@D)
 	$(PYTHON_EXE) layout/hold_core.py $@
+
+# Pictures of the drawn core for the datasheet, committed with this target
+layout-png: doc/hold_core_layout.png
+
+doc/hold_core_layout.png: build/layout/hold_core.gds layout/render.py
+	$(PYTHON_EXE) layout/render.py $< $@ doc/hold_core_switch.png
 
 # Capacitance from the hold node to every clock line of the extracted core
 coupling: build/layout/hold_core.gds build/netlists/hold_core.spice
@@ -121,7 +127,8 @@ wake-mismatch: all
 	signoff sim $(CONFIG) wake --corner typical --samples 30 --at vin=0.3 --out build/wake_mismatch -j $(JOBS) | tee build/wake_mismatch/summary.txt
 
 signoff: all
-	signoff run $(CONFIG)
+	signoff run signoff/hold_core.toml
+	signoff run signoff/sample_hold.toml
 
 clean:
 	rm -rf build

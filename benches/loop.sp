@@ -26,12 +26,20 @@ lbreak vout feedback 1G
 cinject feedback stimulus 1
 vstimulus stimulus 0 dc 0 ac 1
 
+* The start timer has run out long before any AC measurement. Without these hints the operating
+* point search at fast_cold ends in the start state, with out held at vss.
+.nodeset v(xamplifier.started)={vdd} v(xamplifier.hold_low)=0
+
 .options reltol=1e-5 vntol=1e-8 abstol=1e-14
 .control
-save v(vout) v(feedback) v(nbias)
+save v(vout) v(feedback) v(nbias) v(vdda) v(xamplifier.hold_low)
 op
 if v(nbias) le 0.15
   echo "bias did not start: nbias = $&v(nbias)"
+  quit 1
+end
+if v(xamplifier.hold_low) gt 0.5 * v(vdda)
+  echo "buffer still in its start state: hold_low = $&v(xamplifier.hold_low)"
   quit 1
 end
 

@@ -1,7 +1,7 @@
 Design notes
 ============
 
-Each design failure met on the way, with its cause and fix. Figures are from the schematic. Those in the failure notes come from single-corner runs made while designing, on earlier versions of the cells, and no make target reproduces them. The crossing table is from ``make crossings``.
+Each design failure met on the way, with its cause and fix. Figures are from the schematic unless a note says extracted. Those in the failure notes come from single-corner runs made while designing, on earlier versions of the cells, and no make target reproduces them. The crossing table is from ``make crossings``.
 
 Output buffer
 -------------
@@ -10,6 +10,14 @@ Output buffer
 - At fast_hot_low and vin 0.25 V the output NMOS had 48 mV above Vdsat against the 50 mV headroom rule. Widening the mirror to 1.2 um, and the output device with it, gives 58 mV (buffer_headroom bench).
 - GBW at slow_cold was 0.999 MHz with a 2 pF Miller capacitor. A 1.7 pF capacitor gives 1.11 MHz with a phase margin of 73 deg.
 - The input pair at W = 4 um, L = 1 um drew 4.65 pA of gate current from the hold node at fast_hot in sleep. A 2 um pair draws 2.3 pA, inside its line of the leakage budget, at the cost of a 3.7 mV offset sigma.
+- At wake the output overshot by 134 mV at slow_cold, vin 0.35 V, and by 79 mV at fast_hot, vin 0.25 V. In sleep the first-stage output (first) sat at vss, so M5 was off when enable rose. M6 slewed the output up at I6/CL while the input pair, seeing the output below the input, pulled first further down. First only started to rise once the output had passed the input, and had to climb about 0.38 V before M5 took over. We now hold out at vss and tie first to nbias through a start phase of 0.6 to 1.6 us after enable (the start timer, a 1/32 copy of the bias current charging 96 fF), with the tail held off. M5 then starts at its working bias and the Miller loop controls the rise. Runs of the buffer alone from a held input, made while designing, gave these overshoots:
+
+  - start phase with the tail running: 19 mV at slow_cold, because the pair pulled nbias down through the tie, so first started low;
+  - tail halved instead: none at slow_cold, but 9 mV at fast_hot and a settled error of +1.5 mV there, since the mirror's cascodes left saturation;
+  - tail off during the start, M6 at 8x the tail: 3.6 mV at fast_hot and 4.3 mV at fast_hot_low, because I_tail/CC was still close to I6/(CL + CC), so M5 cut off near the end of the rise;
+  - M6 at 10x the tail and M5 widened with it (same current density, same headroom): at most 0.13 mV at every corner.
+
+  The price is 11 uA of active current at typical (28.8 to 40.2 uA) and a bias start after enable of 0.25 to 0.37 us instead of 0.09 us, since nbias also charges first. The phase margin rose from 67 to at least 76 deg.
 - In an ngspice control block, ``let x = a > b`` redirects the output to a file named after b. The benches use ``gt``.
 
 Bias
@@ -28,6 +36,16 @@ Hold core
 - A ck fall of 1 ns gave a pedestal of -0.054 mV against -0.039 mV for 0.1 ns, so ck falls fast.
 - At 0.7 um the switch refreshed in 1.62 us at slow_cold and vin 0.35 V, too close to the 1.75 us window. At 0.8 um it takes 1.44 us.
 - With reltol 1e-5 and vntol 1e-8 and the hold node floating, the operating point sometimes fails, and a tiny change to a netlist makes it pass again. Every bench that tightens tolerances starts the hold with `.ic`.
+
+Drawn hold core
+---------------
+
+- The kit's PMOS PCells each carry their own pSD, which leaves gaps under 0.31 um between neighbours in the driver's row (pSD.b). One pSD box now covers the whole PMOS row.
+- A lone poly contact's Metal1 is below the 0.09 um2 minimum area (M1.d), so every gate pad's Metal1 is widened.
+- A TopVia1 drawn on a MIM lands on its top plate. The dummy units of the capacitor ring therefore reach the Metal5 sheet through a TopMetal1 tab and vias just outside their MIM.
+- An ntap1 shorter than about 0.56 um leaves its nBuLay narrower than 1 um (NBL.a), so the driver's well tie is 0.56 um long.
+- Magic assigns the whole vss diffusion of the switch row to one of the shorted end dummies (as of about 107 um2). LVS drops the dummy, and no bench is affected.
+- The first leakage deck took the source terminal of every switch device as the side facing the hold. PSP swaps drain and source internally when they are reversed (sdint = -1), which happens to M2S at slow_cold, vin 0.35 V, so the deck printed M2S's current on its aux2 side there, and its balance test was too loose to notice. The split is now a command bench, hold_leakage_split, which reads each device's orientation and flattens the extracted or schematic netlist itself.
 
 Sequencer in the transistor benches
 -----------------------------------

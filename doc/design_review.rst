@@ -91,6 +91,41 @@ A second reading of the plan found three more cases.
      - The settled current is taken from a separate run forced into the operating state; both start-up figures are withheld when the final current differs from it by more than 10%.
      - startup bench
 
+Review of the landed macro
+--------------------------
+
+The landed macro was read from its netlists and benches, a clean-clone CI run, and the wake bench rerun at slow_cold and fast_hot with its waveforms written out.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 12 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - L1
+     - The schematics were grids of devices with a label on every pin and no wire, three of them typed out by scripts. Rendered, the switch's main and auxiliary paths could not be seen.
+     - blocks review of every cell
+     - Every sheet redrawn in xschem with wires and the circuit's own placement, the reason for each size beside its device. The writers are deleted.
+     - netlists of the redrawn sheets compared with the earlier ones line for line, all five equal
+   * - L2
+     - At wake the output overshot to 0.484 V at slow_cold with 0.35 V held (79 mV over at fast_hot, vin 0.25 V), 1.1 us after wake, because M5 was off until first had climbed 0.38 V after the output passed the input.
+     - risks the system
+     - Start timer in the buffer. Through 0.6 to 1.6 us after enable, out is held at vss, first is tied to nbias and the tail is off. The output stage runs at 10x the tail so that the Miller loop, not M6, sets the rise.
+     - wake bench prints ``overshoot_mv``; the project's row wake_overshoot holds it within 2 mV at every corner
+   * - L3
+     - R3's share compared source currents that might be mostly junction leakage of the hold-side diffusions.
+     - minor
+     - Channel, junction and overlap parts split for M1S, MR2 and M2S. R3 is judged on the channel parts.
+     - hold_leakage_split bench at 85 C, every corner, extracted and schematic (``make review``)
+   * - L4
+     - When enable falls the hold steps down by 0.5 to 0.6 mV and returns at wake (the input pair's channel charge). It was stated nowhere.
+     - minor
+     - Stated in the datasheet: in sleep the hold node is not the reference.
+     - droop bench prints ``sleep_step_mv`` and the wake bench ``wake_step_mv``, as reported rows
+
 Results of the review runs
 --------------------------
 

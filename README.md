@@ -17,27 +17,31 @@ Craholt is a reference sample-and-hold macro for a power-management chip on IHP 
 
 ## Results
 
-All figures come from the schematic (transistor level, with junction areas and estimated wire loads), in the sign-off run `make signoff` of 2026-12-25, at the four corners typical, slow_cold, fast_hot and fast_hot_low (85 C for droop). Nothing is extracted yet, and no real-number model exists yet.
+The figures come from the sign-off runs `make signoff` of 2026-12-25 (`signoff run` on `signoff/hold_core.toml` and `signoff/sample_hold.toml`) at the four corners typical, slow_cold, fast_hot and fast_hot_low (85 C for droop). Every bench of the macro simulates the drawn hold core as extracted (capacitance only) together with the output buffer and bias on the schematic, with junction areas and estimated wire loads; the Source column says which. signoff's own tables label these mixed runs "schematic", while the run's netlist `build/signoff/sample_hold/netlists/hold_core.spice` is the extraction. No real-number model exists yet.
 
 | Row | Limit | Worst figure | Where | Source |
 |---|---|---|---|---|
-| Wake to within 1 mV after a 100 us hold | at most 10 us | 1.57 us | slow_cold, vin 0.35 V | schematic |
-| Output minus input after wake, typical | within 1 mV | -0.045 mV | typical, vin 0.35 V | schematic |
-| Output minus input after wake, corners | within 2 mV | +0.457 mV | fast_hot, vin 0.25 V | schematic |
-| Refresh from 0 V to within 0.1 mV | at most 2 us | 1.44 us | slow_cold, vin 0.35 V | schematic |
-| Pedestal | within 0.2 mV | -0.042 mV | slow_cold, vin 0.25 V | schematic (row asks for extracted) |
-| Pedestal, mean and 3 sigma over 30 mismatch samples | within 0.5 mV | -0.048 mV | slow_cold, vin 0.25 V | schematic |
-| Droop at 85 C | at most 5 mV/ms | 1.87 mV/ms | fast_hot, vin 0.25 V | schematic (row asks for extracted) |
-| Active supply current | at most 50 uA | 28.8 uA | typical | schematic |
-| Sleep supply current | at most 50 nA | 2.98 nA | typical | schematic |
-| Buffer phase margin, 10 pF | at least 60 deg | 67.2 deg | fast_hot_low | schematic |
-| Bias start-up after enable | at most 5 us | 0.092 us | slow_cold | schematic |
+| Wake to within 1 mV after a 100 us hold | at most 10 us | 2.90 us | slow_cold, vin 0.35 V | extracted core, schematic buffer |
+| Output minus input after wake, typical | within 1 mV | -0.095 mV | typical, vin 0.35 V | extracted core, schematic buffer |
+| Output minus input after wake, corners | within 2 mV | +0.246 mV | fast_hot, vin 0.25 V | extracted core, schematic buffer |
+| Refresh from 0 V to within 0.1 mV | at most 2 us | 1.45 us | slow_cold, vin 0.35 V | extracted core, schematic buffer |
+| Pedestal | within 0.2 mV | -0.040 mV | typical, vin 0.25 V | extracted core |
+| Pedestal of the core alone (hold_core.toml) | within 0.2 mV | -0.040 mV | typical, vin 0.25 V | extracted core |
+| Pedestal, mean and 3 sigma over 30 mismatch samples | within 0.5 mV | -0.032 mV | slow_cold, vin 0.25 V | extracted core |
+| Droop at 85 C | at most 5 mV/ms | 1.78 mV/ms | fast_hot, vin 0.25 V | extracted core |
+| Active supply current | at most 50 uA | 40.2 uA | typical | extracted core, schematic buffer |
+| Sleep supply current | at most 50 nA | 3.04 nA | typical | extracted core, schematic buffer |
+| Buffer phase margin, 10 pF | at least 60 deg | 76.5 deg | fast_hot_low | schematic |
+| Bias start-up after enable | at most 5 us | 0.37 us | slow_cold | schematic |
 | Bias start-up after a 10 us supply ramp | at most 5 us | 0 us (settled before the ramp ends) | every corner | schematic |
-| Output minus input at ready, wake held through reset | within 2 mV | +0.228 mV | fast_hot_low, vin 0.25 V | schematic |
+| Output minus input at ready, wake held through reset | within 2 mV | -0.146 mV | slow_cold, vin 0.35 V | extracted core, schematic buffer |
+| Output overshoot after wake (project row) | at most 2 mV | 0.087 mV | fast_hot_low, vin 0.35 V | extracted core, schematic buffer |
 | Model against transistors | within 0.3 mV | not built | | model |
 | Sequencer bench, reset test, routed slack | 0 failures, 0 unknowns, no negative slack | not built | | |
 
-Stretch and reported figures, same run: pedestal within 0.05 mV is met (-0.042 mV), droop of 1 mV/ms is missed (1.87 mV/ms at fast_hot, vin 0.25 V), buffer offset sigma before trim is 3.68 mV (30 samples, typical), and the kT/C noise is 17 to 24 uV rms (an estimate from .noise, not a transient noise run). Open items are listed in `signoff/pending`.
+The drawn core, `signoff run signoff/hold_core.toml`: zero DRC errors, an LVS match (52 devices, 5 ports) and SIGNOFF PASS. Its area is 19,388 um2 (133.4 um x 145.3 um). The extracted capacitance from the hold node to the clock lines (`make coupling`) is 0.012 fF to ck, 0.038 fF to ckb, 0.010 fF to clamp_n, and none extracted to sample or to the driver's inner nodes, 0.059 fF in all against the 1.7 fF that would move the hold by the whole pedestal limit.
+
+Stretch and reported figures, same runs: pedestal within 0.05 mV is met (-0.040 mV), droop of 1 mV/ms is missed (1.78 mV/ms at fast_hot, vin 0.25 V), buffer offset sigma before trim is 3.68 mV (30 samples, typical, schematic), and the kT/C noise is 17 to 24 uV rms (an estimate from .noise, not a transient noise run). The hold steps by -0.47 to -0.67 mV when the macro goes to sleep and by +0.43 to +0.70 mV at wake (the input pair's charge), so in sleep the hold node is not the reference. Open items are listed in `signoff/pending`.
 
 ## Running
 
@@ -45,22 +49,23 @@ The main job, the wake bench at the typical corner (builds the netlists and the 
 
     make bench BENCH=wake CORNER=typical
 
-The tests (schematic generators and the sequencer's own test in Icarus):
+The tests (the sequencer's own test in Icarus, and short tests of the coupling report and the leakage split):
 
     make test
 
-The whole sign-off, as CI runs it, is `make signoff` (or `.ci/run`, which installs what it needs first).
+The whole sign-off, as CI runs it, is `make signoff` (or `.ci/run`, which installs what it needs first). Runs recorded outside CI are `make review` (hold leakage split and buffer headroom), `make tolerance`, `make crossings` (use `make -j4`) and `make wake-mismatch`.
 
-The project needs `signoff`, the sign-off command installed on the design machine, together with ngspice 45 with d_cosim, Icarus Verilog, xschem and the IHP SG13G2 kit under `$PDK_ROOT`. `signoff run` ends with a verdict line, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, with its figure and reason.
+The project needs `signoff`, the sign-off command installed on the design machine, together with ngspice 45 with d_cosim, Icarus Verilog, xschem, a Python with the klayout module in `$PYTHON_EXE`, and the IHP SG13G2 kit under `$PDK_ROOT`. `signoff run` ends with a verdict line, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, with its figure and reason.
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
-| xschem/ | leaf cells: hold_switch, phase_driver, hold_capacitor, buffer_amplifier, beta_bias (three of them typed out by the Python script of the same name beside them) |
+| xschem/ | leaf cells: hold_switch, phase_driver, hold_capacitor, buffer_amplifier, beta_bias |
+| layout/ | the KLayout script that draws hold_core, the hold coupling report and the layout pictures |
 | spice/ | hand-written levels: hold_core, output_buffer, sample_hold |
 | rtl/ | the sequencer |
 | benches/ | ngspice testbenches and the sequencer's d_cosim harness |
 | signoff/ | sign-off configuration, the locked limits, and the pending list |
-| doc/ | datasheet, design review, design notes |
-| tests/ | the sequencer test and its known misses |
+| doc/ | datasheet, design review, design notes, pictures of the drawn core (made by `make layout-png`) |
+| tests/ | the sequencer test and its known misses, the script tests, and in tests/cases/ their inputs and the planted-fault patches |
