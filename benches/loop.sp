@@ -26,11 +26,13 @@ lbreak vout feedback 1G
 cinject feedback stimulus 1
 vstimulus stimulus 0 dc 0 ac 1
 
-* The start timer has run out long before any AC measurement. Without these hints the operating
-* point search at fast_cold ends in the start state, with out held at vss.
-.nodeset v(xamplifier.started)={vdd} v(xamplifier.hold_low)=0
-
-.options reltol=1e-5 vntol=1e-8 abstol=1e-14
+* Since the buffer gained its start timer, the DC search fails at the cold and slow_hot corners,
+* and the transient fallback opens the loop at the 1 GH inductor. The search converges at every
+* corner when it starts from the running bias and output, past the start phase, with a 1e15 Ohm
+* shunt on every node (1 fA at 1 V).
+.nodeset v(nbias)=0.4 v(xamplifier.pbias)={vdd-0.5} v(xamplifier.started)={vdd} v(xamplifier.hold_low)=0
++ v(vout)={vin} v(xamplifier.first)=0.35
+.options reltol=1e-5 vntol=1e-8 abstol=1e-14 rshunt=1e15
 .control
 save v(vout) v(feedback) v(nbias) v(vdda) v(xamplifier.hold_low)
 op

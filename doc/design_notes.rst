@@ -18,6 +18,7 @@ Output buffer
   - M6 at 10x the tail and M5 widened with it (same current density, same headroom): at most 0.13 mV at every corner.
 
   The price is 11 uA of active current at typical (28.8 to 40.2 uA) and a bias start after enable of 0.25 to 0.37 us instead of 0.09 us, since nbias also charges first. The phase margin rose from 67 to at least 76 deg.
+- After the start timer went in, the loop bench's operating point failed at fast_cold, slow_hot and slow_passives_fast. ngspice then fell back to a transient operating point, in which the 1 GH loop-break inductor keeps the loop open, and the loop gain read -94 to -145 dB. The bench now starts the DC search from the running bias and output with the timer run out (.nodeset), adds a 1e15 Ohm shunt on every node, and refuses to measure while the buffer is still in its start state. The DC search then converges at all nine corners.
 - In an ngspice control block, ``let x = a > b`` redirects the output to a file named after b. The benches use ``gt``.
 
 Bias

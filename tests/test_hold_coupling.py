@@ -2,6 +2,8 @@ import os
 import subprocess
 import sys
 
+from run_cases import run_tests
+
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 SCRIPT = os.path.join(ROOT, "layout", "hold_coupling.py")
 CASES = os.path.join(ROOT, "tests", "cases")
@@ -46,13 +48,4 @@ def missing_file_fails():
 CASES_RUN = [known_netlist, garbled_value_fails, missing_hold_fails, missing_file_fails]
 
 if __name__ == "__main__":
-    failed = 0
-    for case in CASES_RUN:
-        try:
-            case()
-            print(f"PASS {case.__name__}")
-        except AssertionError as error:
-            failed += 1
-            print(f"FAIL {case.__name__}: {error}")
-    print(f"hold_coupling: {len(CASES_RUN) - failed} passed, {failed} failed")
-    sys.exit(1 if failed else 0)
+    run_tests(CASES_RUN, "hold_coupling")

@@ -2,6 +2,8 @@ import importlib.util
 import os
 import sys
 
+from run_cases import run_tests
+
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 CASES = os.path.join(ROOT, "tests", "cases")
 
@@ -87,13 +89,4 @@ TESTS = [drain_on_hold, source_on_hold, sign_follows_order, schematic_hierarchy,
          missing_m2s_fails, garbled_line_fails, m1s_twice_fails]
 
 if __name__ == "__main__":
-    failed = 0
-    for test in TESTS:
-        try:
-            test()
-            print(f"PASS {test.__name__}")
-        except AssertionError as error:
-            failed += 1
-            print(f"FAIL {test.__name__}: {error}")
-    print(f"{len(TESTS) - failed} passed, {failed} failed")
-    sys.exit(1 if failed else 0)
+    run_tests(TESTS, "hold_leakage_split")
