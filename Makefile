@@ -124,7 +124,8 @@ build/crossings/%.txt: build/crossings/config.toml | all
 # samples at typical.
 wake-mismatch: all
 	@mkdir -p build/wake_mismatch
-	signoff sim $(CONFIG) wake --corner typical --samples 30 --at vin=0.3 --out build/wake_mismatch -j $(JOBS) | tee build/wake_mismatch/summary.txt
+	signoff sim $(CONFIG) wake --corner typical --samples 30 --at vin=0.3 --out build/wake_mismatch/runs -j $(JOBS) > build/wake_mismatch/summary.txt; \
+	  status=$$?; cat build/wake_mismatch/summary.txt; exit $$status
 
 signoff: all
 	signoff run signoff/hold_core.toml

@@ -57,40 +57,87 @@ Sequencer in the transistor benches
 Crossings outside CI
 --------------------
 
-``make crossings`` runs refresh, pedestal, loop and startup on the schematic at five corners beyond the sign-off set: slow_hot (ss, 1.08 V, 85 C, wcs), fast_cold (ff, 1.32 V, -40 C, bcs), slow_passives_fast (ss, 1.08 V, -40 C, bcs), fast_passives_slow (ff, 1.08 V, 85 C, wcs) and logic_low (tt, vdda 1.32 V, vddd 1.08 V). Every block works at each of them, and in the run of 2026-12-25 every binding figure stays inside its limit:
+``make -j4 crossings`` runs every transistor bench (wake, refresh, pedestal, droop, supply, loop, startup and stale_wake) with the extracted hold core at five corners beyond the sign-off set: slow_hot (ss, 1.08 V, 85 C, wcs), fast_cold (ff, 1.32 V, -40 C, bcs), slow_passives_fast (ss, 1.08 V, -40 C, bcs), fast_passives_slow (ff, 1.08 V, 85 C, wcs) and logic_low (tt, vdda 1.32 V, vddd 1.08 V). The table gives the worst figure of each bench over both inputs, from the run of 2026-12-25. The droop bench runs at 85 C wherever the corner is colder, so fast_cold repeats fast_hot there.
 
 .. list-table::
    :header-rows: 1
 
    * - Crossing
-     - Refresh, worst (us)
-     - Pedestal, worst (mV)
+     - Wake (us)
+     - Error after wake (mV)
+     - Refresh (us)
+     - Pedestal (mV)
+     - Droop at 85 C (mV/ms)
+     - Active (uA)
+     - Sleep (nA)
      - Phase margin (deg)
-     - Bias start after enable (us)
+     - Bias start (us)
+     - Error at ready after reset (mV)
+     - Overshoot (mV)
    * - slow_hot
-     - 1.24
-     - -0.029
-     - 71.5
-     - 0.071
+     - 2.30
+     - -0.079
+     - 1.25
+     - -0.026
+     - 0.011
+     - 38.1
+     - 3.7
+     - 80.3
+     - 0.48
+     - -0.087
+     - 0.029
    * - fast_cold
+     - 1.63
+     - -0.105
      - 0.55
-     - -0.064
-     - 70.4
-     - 0.042
+     - -0.060
+     - 1.78
+     - 41.2
+     - 6.9
+     - 79.3
+     - 0.27
+     - -0.139
+     - 0.034
    * - slow_passives_fast
-     - 1.18
-     - -0.052
-     - 68.5
-     - 0.069
+     - 2.07
+     - -0.142
+     - 1.19
+     - -0.034
+     - 0.019
+     - 29.7
+     - 0.23
+     - 77.5
+     - 0.30
+     - -0.143
+     - 0.031
    * - fast_passives_slow
-     - 0.90
-     - -0.017
-     - 72.2
-     - 0.041
+     - 1.97
+     - -0.075
+     - 0.91
+     - -0.013
+     - 0.30
+     - 42.8
+     - 58.0
+     - 80.9
+     - 0.39
+     - -0.072
+     - 0.011
    * - logic_low
-     - 0.64
-     - -0.052
-     - 71.4
-     - 0.052
+     - 1.91
+     - -0.096
+     - 0.65
+     - -0.048
+     - 0.34
+     - 43.2
+     - 4.5
+     - 80.3
+     - 0.32
+     - -0.117
+     - 0.034
 
-The stretch pedestal of 0.05 mV is missed at fast_cold, slow_passives_fast and logic_low. Wake, droop and supply were not run at the crossings.
+Every block works at every crossing, and every row that the specification sets at every corner is met. Two figures pass their limit where no row applies:
+
+- The sleep current is 58.0 nA at fast_passives_slow against a limit of 50 nA that the specification sets at typical only (3.0 nA there). The sleeping hold core alone draws 21.5 nA at ff, 1.08 V and 85 C (hold_leakage_split at fast_hot_low), and the sleeping buffer and bias the rest. We list it for the datasheet rather than as a miss.
+- The stretch pedestal of 0.05 mV is missed at fast_cold (-0.060 mV), and the stretch droop of 1 mV/ms at fast_cold (1.78 mV/ms, which is the fast_hot case at 85 C).
+
+The first run of this table, before the loop bench's operating point was mended, left the phase margin unmeasured at slow_hot and slow_passives_fast and left the overshoot unmeasured at the crossings where it was printed, because signoff took figures of a few tens of uV for a missing unit. Both are fixed, and the table is from the second run.

@@ -129,12 +129,15 @@ The landed macro was read from its netlists and benches, a clean-clone CI run, a
 Results of the review runs
 --------------------------
 
-All on the schematic. The sign-off figures come from ``make signoff``; the others from ``make review`` and ``make tolerance``, all of 2026-12-25.
+The sign-off figures come from ``make signoff``, the others from ``make review``, ``make tolerance``, ``make crossings`` and ``make wake-mismatch``, all of 2026-12-25. Every bench simulates the drawn hold core as extracted, with the output buffer and bias on the schematic, unless a line says schematic.
 
 - R1: the wake bench prints a hold age of 100.0 us at the wake and no sampling edge between wake and ready, at every corner and input. ``make test`` passes its timer-expiry cases.
-- R2, R4: hold_core asleep at 85 C with the hold forced (``make review``). The total current into the hold is at most 18.9 pA (fast_hot, vin 0.25 V, 1.9 mV/ms at 10 pF), of which 16.4 pA is M2S gate current. M1S carries 1.6 pA there, and less than 0.25 pA at the other corners. The droop row is met at every corner, worst 1.87 mV/ms.
-- R3: MR2 carries 0.95 pA against M1S's 1.6 pA at fast_hot, vin 0.25 V, and 0.5 to 0.7 times M1S's current at the other corners at that input, so the auxiliary path is not held to a tenth of the main path. Both are small next to M2S's gate current and the droop row is met, but the criterion is missed and stays on the pending list.
-- R5: the pedestal bench prints the hold at -0.10 mV in the non-overlap gap and -0.06 mV after the ckb edge at typical, vin 0.3 V, with a final pedestal of -0.042 mV at worst over the corners.
-- R6: the buffer's well voltage in sleep stays within 3 to 14 uV of vss through the droop window.
-- R7: headroom above Vdsat (``make review``). Tail at slow_cold, vin 0.35 V: 122 mV. Output NMOS at fast_hot_low, vin 0.25 V: 58 mV. Both meet the 50 mV rule, the second with little room.
-- R8: at typical and vin 0.3 V (``make tolerance``), refresh gives 0.67477, 0.67481 and 0.67481 us at reltol 1e-3, 1e-5 and 1e-6, and the wake bench gives an error of -0.0320, -0.0323 and -0.0323 mV with a wake time of 1.084 us at all three. The last two agree.
+- R2, R4: hold_core asleep at 85 C with the hold forced (hold_leakage_split, ``make review``). The total current into the hold is at most 18.3 pA extracted (18.9 pA on the schematic) at fast_hot, vin 0.25 V, of which 15.7 pA is M2S gate current. M1S carries 1.6 pA there, and less than 1.4 pA at the other corners. The droop row is met at every corner, worst 1.78 mV/ms.
+- R3, L3: the channel current dominates wherever the currents matter. At fast_hot, vin 0.25 V, M1S carries 1.68 pA of channel current against 0.018 pA of junction current and 0.042 pA of overlap gate current, and MR2 1.05 pA of channel current against 0.007 pA of junction current. At slow_cold and at typical with vin 0.35 V every part is below 0.03 pA, and the junction parts are as large as the channel parts. On the channel parts MR2 carries 0.35 to 0.73 times M1S's current at typical, fast_hot and fast_hot_low (1.2 to 1.4 times at slow_cold, where both are below 0.02 pA), so the review's tenth is missed and stays on the pending list. The drawn hold-side diffusions of M1S and M2S equal the kit's defaults (0.272 um2, 2.28 um), so their junction currents are the same extracted as on the schematic. MR2's drawn diffusion is larger (0.1005 um2 against 0.051 um2) and its junction current 25% higher, which changes nothing at these levels.
+- R5: the pedestal bench prints the hold at -0.088 mV in the non-overlap gap and -0.063 mV after the ckb edge at typical, vin 0.3 V, with a final pedestal of -0.040 mV at worst over the corners.
+- R6: the buffer's well voltage in sleep stays within 1 to 14 uV of vss through the droop window.
+- R7: headroom above Vdsat (``make review``, schematic). Tail at slow_cold, vin 0.35 V: 122 mV. Output NMOS at fast_hot_low, vin 0.25 V: 58 mV. Both meet the 50 mV rule, the second with little room. The wider output stage of L2 keeps M5's current density, so the figure did not move.
+- R8: at typical and vin 0.3 V (``make tolerance``), refresh gives 0.68089, 0.68082 and 0.68081 us at reltol 1e-3, 1e-5 and 1e-6, and the wake bench gives an error of -0.0715, -0.0719 and -0.0720 mV with a wake time of 1.912 to 1.914 us. The last two agree.
+- L1: the netlists of the redrawn sheets equal those of the earlier sheets line for line. The sign-off figures moved only where the later changes (the drawn core and the buffer's start timer) moved them.
+- L2: the overshoot after wake is at most 0.087 mV over the sign-off corners (fast_hot_low, vin 0.35 V) and 0.034 mV over the crossings, against 134 mV before. The wake time grew to at most 2.90 us (slow_cold, vin 0.35 V).
+- L4: the hold steps by -0.47 to -0.67 mV at sleep entry (droop bench) and by +0.43 to +0.70 mV at wake (wake bench) over the sign-off corners.

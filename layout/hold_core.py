@@ -32,7 +32,7 @@ PAD = 0.31              # via pad, Metal1 minimum area alone
 LANDING = 0.4           # pass-through pad, minimum area
 
 # PHASE DRIVER ROWS (um)
-HEIGHT = 15.0                 # cell height
+HEIGHT = 15.0                 # driver cell height
 RAIL = 0.8                    # rail height
 N_BOTTOM = 1.3                # nmos active bottom
 N_LINK = 2.2                  # nmos local links
@@ -197,7 +197,6 @@ def draw_phase_driver(layout):
     box(LAYERS["pSD"], implant.left, implant.bottom, implant.right, implant.top)
 
     return cell, pins
-
 
 
 layout = db.Layout()
