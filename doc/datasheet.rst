@@ -55,6 +55,8 @@ Between refreshes the macro sleeps with its bias and buffer off and vout at vss.
 
 A wake request is synchronised in two flip-flops. enable rises, and ready follows 32 clocks after enable, 8.5 us after wake in the wake bench at typical. The buffer holds vout at vss for a start phase of 0.6 to 1.6 us after enable while its bias settles, then brings it up without overshoot. vout is within 1 mV of its final value well before ready, 1.4 to 2.9 us after wake over the corners, and never more than 0.09 mV above it (wake bench of the sign-off run of 2026-12-25, extracted hold core with the buffer and bias on the schematic).
 
+Accuracy is untrimmed. The output error rows hold at the process corners without mismatch, but the buffer's offset dominates the output error over mismatch: over 30 mismatch samples at typical and vin 0.3 V, the output minus input after wake has a sigma of 5.24 mV and ranges from -13.7 to +9.9 mV (``make wake-mismatch``). A PMU that needs 1 mV of absolute accuracy must trim or calibrate the output.
+
 In sleep the hold node is not the reference. When enable falls, the buffer's input pair takes its channel charge from the hold, which steps down by 0.47 to 0.67 mV and returns when the buffer wakes (0.43 to 0.70 mV back). Only vout after wake is specified. A wake does not sample. A refresh that falls due during a wake starts once ready is high, waits 20 clocks for the reference alone, and leaves ready high.
 
 After reset the hold is stale. The first refresh starts at once, and a wake that arrives before its sampling edge raises ready only 8 clocks (2 us) after that edge, about 12 us after reset release.

@@ -129,7 +129,7 @@ The landed macro was read from its netlists and benches, a clean-clone CI run, a
 Results of the review runs
 --------------------------
 
-The sign-off figures come from ``make signoff``, the others from ``make review``, ``make tolerance``, ``make crossings`` and ``make wake-mismatch``, all of 2026-12-25. Every bench simulates the drawn hold core as extracted, with the output buffer and bias on the schematic, unless a line says schematic.
+The sign-off figures come from ``make signoff``, the others from ``make review``, ``make tolerance`` and ``make crossings``, all of 2026-12-25. Every bench simulates the drawn hold core as extracted, with the output buffer and bias on the schematic, unless a line says schematic.
 
 - R1: the wake bench prints a hold age of 100.0 us at the wake and no sampling edge between wake and ready, at every corner and input. ``make test`` passes its timer-expiry cases.
 - R2, R4: hold_core asleep at 85 C with the hold forced (hold_leakage_split, ``make review``). The total current into the hold is at most 18.3 pA extracted (18.9 pA on the schematic) at fast_hot, vin 0.25 V, of which 15.7 pA is M2S gate current. M1S carries 1.6 pA there, and less than 1.4 pA at the other corners. The droop row is met at every corner, worst 1.78 mV/ms.
