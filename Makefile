@@ -40,7 +40,8 @@ doc/hold_core_layout.png: build/layout/hold_core.gds layout/render.py
 # Capacitance from the hold node to every clock line of the extracted core
 coupling: build/layout/hold_core.gds build/netlists/hold_core.spice
 	signoff extract signoff/hold_core.toml hold_core
-	python3 layout/hold_coupling.py build/extracted/hold_core.spice | tee build/extracted/hold_coupling.txt
+	python3 layout/hold_coupling.py build/extracted/hold_core.spice > build/extracted/hold_coupling.txt
+	cat build/extracted/hold_coupling.txt
 
 # LOGIC
 rtl: build/rtl/sequencer.vvp
@@ -81,9 +82,11 @@ tolerance: all
 	  grep -q "reltol=$$tol" build/tolerance/$$bench-$$tol.sp || exit 1; \
 	  printf '[[bench]]\nname = "%s"\ndeck = "%s"\n' $$bench-$$tol build/tolerance/$$bench-$$tol.sp >> build/tolerance/config.toml; \
 	done; done
+	@rm -f build/tolerance/summary.txt
 	@for bench in $(TOLERANCE_BENCHES); do for tol in $(TOLERANCES); do \
-	  signoff sim build/tolerance/config.toml $$bench-$$tol --corner typical --out build/tolerance/$$bench-$$tol -j 1; \
-	done; done | tee build/tolerance/summary.txt
+	  signoff sim build/tolerance/config.toml $$bench-$$tol --corner typical --out build/tolerance/$$bench-$$tol -j 1 >> build/tolerance/summary.txt || exit 1; \
+	done; done
+	cat build/tolerance/summary.txt
 
 # REVIEW RUNS
 # Hold leakage of the sleeping core at 85 C at every corner, extracted and on the schematic,
@@ -93,13 +96,15 @@ HEADROOM_CORNERS := slow_cold fast_hot_low
 
 review: all
 	@mkdir -p build/review
+	@rm -f build/review/summary.txt
 	@for corner in $(LEAKAGE_CORNERS); do \
-	  signoff sim $(CONFIG) hold_leakage_split --corner $$corner --at temp=85 --at vin=0.25,0.35 --out build/review/hold_leakage-$$corner -j 1; \
-	  signoff sim $(CONFIG) hold_leakage_split --corner $$corner --at temp=85 --at vin=0.25,0.35 --schematic --out build/review/hold_leakage_schematic-$$corner -j 1; \
-	done | tee build/review/summary.txt
+	  signoff sim $(CONFIG) hold_leakage_split --corner $$corner --at temp=85 --at vin=0.25,0.35 --out build/review/hold_leakage-$$corner -j 1 >> build/review/summary.txt || exit 1; \
+	  signoff sim $(CONFIG) hold_leakage_split --corner $$corner --at temp=85 --at vin=0.25,0.35 --schematic --out build/review/hold_leakage_schematic-$$corner -j 1 >> build/review/summary.txt || exit 1; \
+	done
 	@for corner in $(HEADROOM_CORNERS); do \
-	  signoff sim $(CONFIG) buffer_headroom --corner $$corner --out build/review/buffer_headroom-$$corner -j 1; \
-	done | tee -a build/review/summary.txt
+	  signoff sim $(CONFIG) buffer_headroom --corner $$corner --out build/review/buffer_headroom-$$corner -j 1 >> build/review/summary.txt || exit 1; \
+	done
+	cat build/review/summary.txt
 
 # CROSSINGS
 # Every transistor bench at the corners that the specification's ranges allow beyond the four
@@ -116,8 +121,11 @@ build/crossings/config.toml: $(CONFIG) benches/crossings.toml
 	@mkdir -p $(@D)
 	printf 'include = ["$(CONFIG)", "benches/crossings.toml"]\n' > $@
 
+# A run that misses a row leaves its output as NAME.failed and no NAME.txt, so the next
+# make runs it again and the summary is written only when every run passed.
 build/crossings/%.txt: build/crossings/config.toml | all
-	signoff sim $< $(firstword $(subst -, ,$*)) --corner $(lastword $(subst -, ,$*)) --samples 0 --out build/crossings/$* -j 1 > $@
+	signoff sim $< $(firstword $(subst -, ,$*)) --corner $(lastword $(subst -, ,$*)) --samples 0 --out build/crossings/$* -j 1 > build/crossings/$*.failed
+	mv build/crossings/$*.failed $@
 
 # WAKE OVER MISMATCH
 # The buffer's offset sets the output accuracy, so the wake error is run over 30 mismatch

@@ -229,7 +229,7 @@ def hold_parts(side, values):
 
 def write_deck(path, header, netlist, stdcell, vin, switch, flat):
     lines = [
-        "Craholt hold node leakage split of the extracted core",
+        "Craholt hold node leakage split of the sleeping core",
         "",
         f".include {header}",
         f".include {netlist}",
@@ -312,8 +312,8 @@ def figures(switch, values):
     m1s, m2s, mr2 = parts["m1s"], parts["m2s"], parts["mr2"]
     total = -values["hold_current"] * 1e12
 
-    # Same acceptance as benches/hold_leakage.sp: the two paths carry what the forcing
-    # source delivers, and each split adds up to its terminal current within a few fA.
+    # The two paths carry what the forcing source delivers, and each split adds up to its
+    # terminal current within a few fA.
     balance = total - m1s["terminal"] - m2s["terminal"]
     split_error = sum(abs(part["channel"] + part["junction"] + part["overlap"] - part["terminal"])
                       for part in (m1s, mr2))

@@ -7,6 +7,7 @@ Craholt wake after a 100 us hold, sequencer acting
 .param wake_time = 112u
 .csparam input_level = {vin}
 .csparam logic_half = {vddd/2}
+.csparam analog_half = {vdd/2}
 
 * CONTROLS
 * The first refresh after reset samples near 12 us, so the hold is 100 us old at the wake.
@@ -22,7 +23,7 @@ cload vout 0 10p
 
 .options reltol=1e-5 vntol=1e-8 abstol=1e-14 method=gear
 .control
-save v(vout) v(xdut.hold) v(sample) v(ready) v(wake) v(half)
+save v(vout) v(xdut.hold) v(sample) v(ready) v(wake) v(half) v(enable) v(xdut.xbuffer.xamplifier.hold_low)
 tran 5n 142u
 meas tran wake_rise when v(wake)=v(half) rise=1
 meas tran sampling_edge when v(sample)=v(half) fall=1
@@ -34,6 +35,11 @@ meas tran settle_time when deviation=1e-3 fall=last from=$&wake_rise
 meas tran end_deviation max deviation from=140u to=142u
 meas tran asleep_output find v(vout) at=$&wake_rise
 meas tran peak_output max v(vout) from=$&wake_rise to=142u
+
+* START PHASE
+* The buffer holds vout at vss from enable until its start timer releases hold_low.
+meas tran enable_rise when v(enable)=v(half) rise=1 from=$&wake_rise
+meas tran start_end when v(xdut.xbuffer.xamplifier.hold_low)=analog_half fall=1 from=$&enable_rise
 
 * HOLD STEP AT WAKE
 * The input pair's channel charge returns to the hold when the buffer wakes.
@@ -47,10 +53,12 @@ if (end_deviation lt 1e-3) & (abs(asleep_output) lt 10m)
   let error_mv = (final - input_level) * 1e3
   let overshoot_mv = (peak_output - final) * 1e3
   let wake_step_mv = (hold_awake - hold_asleep) * 1e3
+  let start_us = (start_end - enable_rise) * 1e6
   echo "wake_us = $&wake_us"
   echo "error_mv = $&error_mv"
   echo "overshoot_mv = $&overshoot_mv"
   echo "wake_step_mv = $&wake_step_mv"
+  echo "start_us = $&start_us"
 end
 let hold_age_us = (wake_rise - sampling_edge) * 1e6
 let ready_us = (ready_rise - wake_rise) * 1e6

@@ -39,14 +39,18 @@ def couplings(lines, net="hold"):
 def main(path):
     with open(path) as netlist:
         total = couplings(netlist.readlines())
-    clocks = {name: total.get(name, 0.0) for name in CLOCK_NETS}
+    clocks = {name: total[name] for name in CLOCK_NETS if name in total}
     for name in sorted(total):
         if name.startswith(DRIVER_PREFIX):
             clocks[name] = total[name]
     for name, value in clocks.items():
         print(f"hold_to_{name}_ff = {value:.4f}")
+
+    # Magic writes no capacitor below its threshold, so an absent net is named, not given as 0.
+    absent = [name for name in CLOCK_NETS if name not in total]
     print(f"hold_to_clocks_ff = {sum(clocks.values()):.4f}")
-    print(f"hold_to_vss_ff = {total.get('vss', 0.0):.4f}")
+    print(f"hold_to_vss_ff = {total['vss']:.4f}" if "vss" in total else "hold_to_vss_ff = none extracted")
+    print(f"none extracted to: {' '.join(absent) if absent else '-'}")
 
 
 if __name__ == "__main__":

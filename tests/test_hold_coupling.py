@@ -14,17 +14,19 @@ def run(*arguments):
 
 
 def figures(output):
-    return {name: float(value) for name, value in (line.split(" = ") for line in output.splitlines())}
+    lines = output.splitlines()
+    assert lines[-1].startswith("none extracted to: "), lines
+    return {name: float(value) for name, value in (line.split(" = ") for line in lines[:-1])}, lines[-1]
 
 
 def known_netlist():
     # ck to hold in both node orders with two spellings of femto; ckb and a driver node once
     result = run(os.path.join(CASES, "coupling_known.spice"))
     assert result.returncode == 0, result.stderr
-    values = figures(result.stdout)
+    values, absent = figures(result.stdout)
     assert abs(values["hold_to_ck_ff"] - 0.020) < 1e-9, values
     assert abs(values["hold_to_ckb_ff"] - 0.200) < 1e-9, values
-    assert values["hold_to_clamp_n_ff"] == 0.0, values
+    assert "hold_to_clamp_n_ff" not in values and absent == "none extracted to: clamp_n sample", absent
     assert abs(values["hold_to_xdriver_sample_n_ff"] - 0.030) < 1e-9, values
     assert abs(values["hold_to_clocks_ff"] - 0.250) < 1e-9, values
     assert abs(values["hold_to_vss_ff"] - 97.4) < 1e-6, values

@@ -27,7 +27,7 @@ The figures come from the sign-off runs `make signoff` of 2026-12-25 (`signoff r
 | Refresh from 0 V to within 0.1 mV | at most 2 us | 1.45 us | slow_cold, vin 0.35 V | extracted core, schematic buffer |
 | Pedestal | within 0.2 mV | -0.040 mV | typical, vin 0.25 V | extracted core |
 | Pedestal of the core alone (hold_core.toml) | within 0.2 mV | -0.040 mV | typical, vin 0.25 V | extracted core |
-| Pedestal, mean and 3 sigma over 30 mismatch samples | within 0.5 mV | -0.032 mV | slow_cold, vin 0.25 V | extracted core |
+| Pedestal, mean and 3 sigma over 30 mismatch samples | within 0.5 mV | -0.032 mV | slow_cold, vin 0.25 V | extracted core (the row asks for the schematic, and the sign-off configuration simulates the drawn core only as extracted) |
 | Droop at 85 C | at most 5 mV/ms | 1.78 mV/ms | fast_hot, vin 0.25 V | extracted core |
 | Active supply current | at most 50 uA | 40.2 uA | typical | extracted core, schematic buffer |
 | Sleep supply current | at most 50 nA | 3.04 nA | typical | extracted core, schematic buffer |
