@@ -113,7 +113,7 @@ The landed macro was read from its netlists and benches, a clean-clone CI run, a
    * - L2
      - At wake the output overshot to 0.484 V at slow_cold with 0.35 V held (79 mV over at fast_hot, vin 0.25 V), 1.1 us after wake, because M5 was off until first had climbed 0.38 V after the output passed the input.
      - risks the system
-     - Start timer in the buffer. Through 0.6 to 1.6 us after enable, out is held at vss, first is tied to nbias and the tail is off. The output stage runs at 10x the tail so that the Miller loop, not M6, sets the rise.
+     - Start timer in the buffer. Through the first 0.60 to 1.61 us after enable, out is held at vss, first is tied to nbias and the tail is off. The output stage runs at 10x the tail so that the Miller loop, not M6, sets the rise.
      - wake bench prints ``overshoot_mv``; the project's row wake_overshoot holds it within 2 mV at every corner
    * - L3
      - R3's share compared source currents that might be mostly junction leakage of the hold-side diffusions.
