@@ -37,6 +37,13 @@ Hold core
 - A ck fall of 1 ns gave a pedestal of -0.054 mV against -0.039 mV for 0.1 ns, so ck falls fast.
 - At 0.7 um the switch refreshed in 1.62 us at slow_cold and vin 0.35 V, too close to the 1.75 us window. At 0.8 um it takes 1.44 us.
 - With reltol 1e-5 and vntol 1e-8 and the hold node floating, the operating point sometimes fails, and a tiny change to a netlist makes it pass again. Every bench that tightens tolerances starts the hold with `.ic`.
+- The pseudo-resistor's leg MR2 carries 0.63 times M1S's channel current at fast_hot, 85 C, vin 0.25 V (1.05 pA against 1.68 pA), where the design review allowed a tenth. We tried three changes to MR2 on the schematic at that corner:
+
+  - L = 10 um: 0.67 pA, a share of 0.40 (hold_leakage_split, schematic);
+  - L = 20 um: 0.41 pA, a share of 0.24 (the same bench);
+  - two 5 um devices in series, and two 20 um devices in series: the bench can't split a stack, so a DC run of the devices alone with the sources of the circuit (85 C, ff, tmid 1.18 V, aux2 0.25 V) was used. The 5 um stack passes 0.28 pA in all, against 0.95 pA for the single device. The 20 um stack passes 0.81 pA the other way, and its middle node sits below aux2.
+
+  The channel current falls only as about L^-0.7, while the gate tunnelling current of the longer gate grows with its area and flows the other way, so no length brings MR2's channel current to a tenth without a gate current of the same size taking its place. MR2's whole current is about 5% of the sleeping hold's leakage, which M2S's gate current dominates (15.7 pA of 18.3 pA), and the droop row is met with 2.8 times margin. MR2 stays at 5 um, and the share stays on the pending list with these figures.
 
 Drawn hold core
 ---------------
