@@ -7,7 +7,7 @@ BENCH ?= wake
 CORNER ?= typical
 JOBS ?= 4
 
-.PHONY: all netlists layout layout-png coupling rtl bench signoff test tolerance review crossings wake-mismatch clean
+.PHONY: all netlists layout layout-png coupling rtl bench flow signoff test tolerance review crossings wake-mismatch clean
 all: netlists rtl layout
 
 # NETLISTS
@@ -51,19 +51,18 @@ build/rtl/sequencer.vvp: rtl/sequencer.sv
 	iverilog -g2012 -o $@ $<
 
 # TESTS
-# A miss listed in tests/cases/sequencer_misses.txt is reported and kept; any other miss fails.
-test: build/rtl/sequencer_test.vvp
+# The sequencer bench reports a miss listed in tests/cases/sequencer_misses.txt and fails on any other.
+test:
 	python3 tests/test_hold_coupling.py
 	python3 tests/test_hold_leakage_split.py
-	vvp -n build/rtl/sequencer_test.vvp | tee build/rtl/sequencer_test.log
-	@grep -q '^failures = ' build/rtl/sequencer_test.log
-	@grep '^MISS' build/rtl/sequencer_test.log | sed 's/^MISS at [0-9]* ns: //' | sort > build/rtl/sequencer_misses.txt || true
-	@grep -v '^#' tests/cases/sequencer_misses.txt | sort | comm -23 build/rtl/sequencer_misses.txt - > build/rtl/sequencer_new_misses.txt
-	@if [ -s build/rtl/sequencer_new_misses.txt ]; then echo "unlisted sequencer misses:"; cat build/rtl/sequencer_new_misses.txt; exit 1; fi
-
-build/rtl/sequencer_test.vvp: tests/sequencer_test.sv rtl/sequencer.sv
-	@mkdir -p $(@D)
-	iverilog -g2012 -o $@ $^
+	python3 tests/test_sequencer_report.py
+	python3 tests/test_model_bench.py
+	rm -rf build/rtl/sequencer_bench build/rtl/sequencer_reset
+	SIGNOFF_DIR=build/rtl/sequencer_bench bash benches/sequencer_bench.sh > /dev/null
+	grep '^MISS\|^LISTED MISS\|^listed miss not seen\|^checks\|^listed_misses\|^failures' build/rtl/sequencer_bench/sequencer_bench.log
+	@grep -q '^failures = 0$$' build/rtl/sequencer_bench/sequencer_bench.log
+	SIGNOFF_DIR=build/rtl/sequencer_reset bash benches/sequencer_reset.sh
+	@grep -q '^unknowns = 0$$' build/rtl/sequencer_reset/sequencer_reset.log
 
 # SIMULATION
 bench: all
@@ -134,6 +133,12 @@ wake-mismatch: all
 	@mkdir -p build/wake_mismatch
 	signoff sim $(CONFIG) wake --corner typical --samples 30 --at vin=0.3 --out build/wake_mismatch/runs -j $(JOBS) > build/wake_mismatch/summary.txt; \
 	  status=$$?; cat build/wake_mismatch/summary.txt; exit $$status
+
+# FLOW
+# The sequencer through routing on ihp-sg13g2, timed at the slow and fast corners (two threads).
+flow:
+	rm -rf build/flow
+	SIGNOFF_DIR=build/flow bash flow/sequencer.sh
 
 signoff: all
 	signoff run signoff/hold_core.toml

@@ -1,0 +1,9 @@
+Craholt model bench deck reading
+
+.include model_level.spice
+.param vin = 0.3
+.param held_level = 0.3
+.param vin = 0.25
+
+xdut vin vout sample enable vdda 0 sample_hold
+.end
