@@ -36,8 +36,8 @@ T {MEN_N: long L keeps
 the asleep leakage low} 1880 -160 0 0 0.15 0.15 {}
 T {MS3: ties first to nbias while asleep and during
 the start, so M5 leaves it at its working bias} 1620 -70 0 0 0.15 0.15 {}
-T {MS2: holds out at vss
-while asleep and during the start} 1980 90 0 0 0.15 0.15 {}
+T {MS2: holds out at vss while asleep,
+and below 0.1 V during the start} 1980 90 0 0 0.15 0.15 {}
 T {M6: output load at 10x the tail, so the output slews
 faster than the Miller loop and M5 never cuts off} 2200 -420 0 0 0.15 0.15 {}
 T {M5: output NMOS, 20 fingers of M3
