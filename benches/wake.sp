@@ -37,7 +37,7 @@ meas tran asleep_output find v(vout) at=$&wake_rise
 meas tran peak_output max v(vout) from=$&wake_rise to=142u
 
 * START PHASE
-* The buffer holds vout at vss from enable until its start timer releases hold_low.
+* The buffer holds vout low from enable until its start timer releases hold_low.
 meas tran enable_rise when v(enable)=v(half) rise=1 from=$&wake_rise
 meas tran start_end when v(xdut.xbuffer.xamplifier.hold_low)=analog_half fall=1 from=$&enable_rise
 

@@ -10,7 +10,7 @@ Output buffer
 - At fast_hot_low and vin 0.25 V the output NMOS had 48 mV above Vdsat against the 50 mV headroom rule. Widening the mirror to 1.2 um, and the output device with it, gives 58 mV (buffer_headroom bench).
 - GBW at slow_cold was 0.999 MHz with a 2 pF Miller capacitor. A 1.7 pF capacitor gives 1.11 MHz with a phase margin of 73 deg.
 - The input pair at W = 4 um, L = 1 um drew 4.65 pA of gate current from the hold node at fast_hot in sleep. A 2 um pair draws 2.3 pA, inside its line of the leakage budget, at the cost of a 3.7 mV offset sigma.
-- At wake the output overshot by 134 mV at slow_cold, vin 0.35 V, and by 79 mV at fast_hot, vin 0.25 V. In sleep the first-stage output (first) sat at vss, so M5 was off when enable rose. M6 slewed the output up at I6/CL while the input pair, seeing the output below the input, pulled first further down. First only started to rise once the output had passed the input, and had to climb about 0.38 V before M5 took over. We now hold out at vss and tie first to nbias through a start phase of 0.60 to 1.61 us after enable (wake bench, sign-off run; the start timer is a 1/32 copy of the bias current charging 96 fF), with the tail held off. M5 then starts at its working bias and the Miller loop controls the rise. Runs of the buffer alone from a held input, made while designing, gave these overshoots:
+- At wake the output overshot by 134 mV at slow_cold, vin 0.35 V, and by 79 mV at fast_hot, vin 0.25 V. In sleep the first-stage output (first) sat at vss, so M5 was off when enable rose. M6 slewed the output up at I6/CL while the input pair, seeing the output below the input, pulled first further down. First only started to rise once the output had passed the input, and had to climb about 0.38 V before M5 took over. We now pull out low and tie first to nbias through a start phase of 0.60 to 1.61 us after enable (wake bench, sign-off run; the start timer is a 1/32 copy of the bias current charging 96 fF), with the tail held off. out then sits at 43 to 93 mV rather than at vss (model bench), because M6 is already biased against MS2. M5 then starts at its working bias and the Miller loop controls the rise. Runs of the buffer alone from a held input, made while designing, gave these overshoots:
 
   - start phase with the tail running: 19 mV at slow_cold, because the pair pulled nbias down through the tie, so first started low;
   - tail halved instead: none at slow_cold, but 9 mV at fast_hot and a settled error of +1.5 mV there, since the mirror's cascodes left saturation;

@@ -19,7 +19,7 @@ First round
      - A refresh timer counted from the refresh start fell due at the end of the wake bench's 100 us hold, so the hold sampled a sleeping reference or the wake merged with a refresh.
      - blocks wake_time, function rows
      - Period of 640 clocks counted from the sampling edge. No sampling on a fresh wake. A refresh due during a wake starts after ready. The bench's reference follows reference_request.
-     - wake bench prints ``hold_age_us`` and ``wake_sampling_edges`` (none); ``make test`` wakes on the timer's expiry clock and one clock either side
+     - wake bench prints ``hold_age_us`` and ``wake_sampling_edges`` (none); the sequencer bench checks every refresh against the sampling edge and wakes on the timer's expiry clock and one clock either side; the planted fault period_from_refresh_start
    * - R2
      - Two off main devices in series leak 0.35 to 2 nA at 85 C with the input at 0 V, 39 to 280 mV/ms of droop.
      - blocks droop
@@ -59,7 +59,7 @@ First round
      - After clk stops for 2 ms in sleep, a drooped hold still counts as fresh and ready rises on a wrong output.
      - minor
      - Reset marks the hold stale; the datasheet says the hold is valid only while clk runs, and that rst_n is pulsed after clk restarts.
-     - the sequencer's own bench around the model, not built yet (listed in signoff/pending)
+     - sequencer bench: clk stopped for 2 ms in sleep, restarted, rst_n pulsed, wake; a sampling edge must come before ready. The same case without rst_n is a listed miss.
 
 Second round
 ------------
@@ -113,7 +113,7 @@ The landed macro was read from its netlists and benches, a clean-clone CI run, a
    * - L2
      - At wake the output overshot to 0.484 V at slow_cold with 0.35 V held (79 mV over at fast_hot, vin 0.25 V), 1.1 us after wake, because M5 was off until first had climbed 0.38 V after the output passed the input.
      - risks the system
-     - Start timer in the buffer. Through the first 0.60 to 1.61 us after enable, out is held at vss, first is tied to nbias and the tail is off. The output stage runs at 10x the tail so that the Miller loop, not M6, sets the rise.
+     - Start timer in the buffer. Through the first 0.60 to 1.61 us after enable, out is pulled low, first is tied to nbias and the tail is off. The output stage runs at 10x the tail so that the Miller loop, not M6, sets the rise.
      - wake bench prints ``overshoot_mv``; the project's row wake_overshoot holds it within 2 mV at every corner
    * - L3
      - R3's share compared source currents that might be mostly junction leakage of the hold-side diffusions.
@@ -131,13 +131,14 @@ Results of the review runs
 
 The sign-off figures come from ``make signoff``, the others from ``make review``, ``make tolerance`` and ``make crossings``, all of 2026-12-25. Every bench simulates the drawn hold core as extracted, with the output buffer and bias on the schematic, unless a line says schematic.
 
-- R1: the wake bench prints a hold age of 100.0 us at the wake and no sampling edge between wake and ready, at every corner and input. ``make test`` passes its timer-expiry cases.
+- R1: the wake bench prints a hold age of 100.0 us at the wake and no sampling edge between wake and ready, at every corner and input. The sequencer bench passes its timer-expiry cases, and a copy of the sequencer that counts the period from the start of the refresh fails it (the fault period_from_refresh_start, in every sign-off run).
 - R2, R4: hold_core asleep at 85 C with the hold forced (hold_leakage_split, ``make review``). The total current into the hold is at most 18.3 pA extracted (18.9 pA on the schematic) at fast_hot, vin 0.25 V, of which 15.7 pA is M2S gate current. M1S carries 1.6 pA there, and less than 1.4 pA at the other corners. The droop row is met at every corner, worst 1.78 mV/ms.
-- R3, L3: the channel current dominates wherever the currents matter. At fast_hot, vin 0.25 V, M1S carries 1.68 pA of channel current against 0.018 pA of junction current and 0.042 pA of overlap gate current, and MR2 1.05 pA of channel current against 0.007 pA of junction current. At slow_cold and at typical with vin 0.35 V every part is below 0.03 pA, and the junction parts are as large as the channel parts. On the channel parts MR2 carries 0.35 to 0.73 times M1S's current at typical, fast_hot and fast_hot_low (1.2 to 1.4 times at slow_cold, where both are below 0.02 pA), so the review's tenth is missed and stays on the pending list. The drawn hold-side diffusions of M1S and M2S equal the kit's defaults (0.272 um2, 2.28 um), so their junction currents are the same extracted as on the schematic. MR2's drawn diffusion is larger (0.1005 um2 against 0.051 um2) and its junction current 25% higher, which changes nothing at these levels.
+- R3, L3: the channel current dominates wherever the currents matter. At fast_hot, vin 0.25 V, M1S carries 1.68 pA of channel current against 0.018 pA of junction current and 0.042 pA of overlap gate current, and MR2 1.05 pA of channel current against 0.007 pA of junction current. At slow_cold and at typical with vin 0.35 V every part is below 0.03 pA, and the junction parts are as large as the channel parts. On the channel parts MR2 carries 0.35 to 0.73 times M1S's current at typical, fast_hot and fast_hot_low (1.2 to 1.4 times at slow_cold, where both are below 0.02 pA), so the review's tenth is missed. Three changes to MR2 on the schematic (L = 10 um, L = 20 um, a stack of two) reached a share of 0.24 at best, because the longer gate's tunnelling current takes over from the channel (doc/design_notes.rst), so the share stays on the pending list with these figures. The drawn hold-side diffusions of M1S and M2S equal the kit's defaults (0.272 um2, 2.28 um), so their junction currents are the same extracted as on the schematic. MR2's drawn diffusion is larger (0.1005 um2 against 0.051 um2) and its junction current 25% higher, which changes nothing at these levels.
 - R5: the pedestal bench prints the hold at -0.088 mV in the non-overlap gap and -0.063 mV after the ckb edge at typical, vin 0.3 V, with a final pedestal of -0.040 mV at worst over the corners.
 - R6: the buffer's well voltage in sleep stays within 1 to 14 uV of vss through the droop window.
 - R7: headroom above Vdsat (``make review``, schematic). Tail at slow_cold, vin 0.35 V: 122 mV. Output NMOS at fast_hot_low, vin 0.25 V: 58 mV. Both meet the 50 mV rule, the second with little room. The wider output stage of L2 keeps M5's current density, so the figure did not move.
 - R8: at typical and vin 0.3 V (``make tolerance``), refresh gives 0.68089, 0.68082 and 0.68081 us at reltol 1e-3, 1e-5 and 1e-6, and the wake bench gives an error of -0.0715, -0.0719 and -0.0720 mV with a wake time of 1.912 to 1.914 us. The last two agree.
+- R9: the sequencer bench stops clk for 2 ms in sleep five clocks after a refresh, restarts it, pulses rst_n and wakes. ready waits for a fresh sampling edge. Without the rst_n pulse, ready rises on the old hold with no refresh, and that case stays in the bench as its one listed miss.
 - L1: the netlists of the redrawn sheets equal those of the earlier sheets line for line. The sign-off figures moved only where the later changes (the drawn core and the buffer's start timer) moved them.
 - L2: the overshoot after wake is at most 0.087 mV over the sign-off corners (fast_hot_low, vin 0.35 V) and 0.034 mV over the crossings, against 134 mV before. The wake time grew to at most 2.90 us (slow_cold, vin 0.35 V).
 - L4: the hold steps by -0.47 to -0.67 mV at sleep entry (droop bench) and by +0.43 to +0.70 mV at wake (wake bench) over the sign-off corners.

@@ -41,7 +41,7 @@ The figures come from the sign-off runs `make signoff` of 2026-12-25 (`signoff r
 
 The drawn core, `signoff run signoff/hold_core.toml`: zero DRC errors, an LVS match (52 devices, 5 ports) and SIGNOFF PASS. Its area is 19,388 um2 (133.4 um x 145.3 um). The extracted capacitance from the hold node to the clock lines (`make coupling`) is 0.012 fF to ck, 0.038 fF to ckb, 0.010 fF to clamp_n, and none extracted to sample or to the driver's inner nodes, 0.059 fF in all against the 1.7 fF that would move the hold by the whole pedestal limit.
 
-Stretch and reported figures, same runs: pedestal within 0.05 mV is met (-0.040 mV), droop of 1 mV/ms is missed (1.78 mV/ms at fast_hot, vin 0.25 V), buffer offset sigma before trim is 3.68 mV (30 samples, typical, schematic), the output minus input after wake has a sigma of 5.24 mV over 30 mismatch samples at typical, vin 0.3 V, from -13.7 to +9.9 mV (`make wake-mismatch` of 2026-12-25, extracted core), so the untrimmed output accuracy is set by the buffer's offset, and the kT/C noise is 17 to 24 uV rms (an estimate from .noise, not a transient noise run). The buffer's start phase, which holds vout at vss after enable, lasts 0.60 to 1.61 us. The hold steps by -0.47 to -0.67 mV when the macro goes to sleep and by +0.43 to +0.70 mV at wake (the input pair's charge), so in sleep the hold node is not the reference. Open items are listed in `signoff/pending`.
+Stretch and reported figures, same runs: pedestal within 0.05 mV is met (-0.040 mV), droop of 1 mV/ms is missed (1.78 mV/ms at fast_hot, vin 0.25 V), buffer offset sigma before trim is 3.68 mV (30 samples, typical, schematic), the output minus input after wake has a sigma of 5.24 mV over 30 mismatch samples at typical, vin 0.3 V, from -13.7 to +9.9 mV (`make wake-mismatch` of 2026-12-25, extracted core), so the untrimmed output accuracy is set by the buffer's offset, and the kT/C noise is 17 to 24 uV rms (an estimate from .noise, not a transient noise run). The buffer's start phase after enable lasts 0.60 to 1.61 us, and holds vout low, at 43 to 93 mV (model bench, vin 0.3 V), since M6 is already biased against MS2. The hold steps by -0.47 to -0.67 mV when the macro goes to sleep and by +0.43 to +0.70 mV at wake (the input pair's charge), so in sleep the hold node is not the reference. Open items are listed in `signoff/pending`.
 
 ## Running
 
