@@ -7,7 +7,7 @@ BENCH ?= wake
 CORNER ?= typical
 JOBS ?= 4
 
-.PHONY: all netlists layout layout-png coupling rtl bench flow signoff test tolerance review crossings wake-mismatch clean
+.PHONY: all netlists layout layout-png coupling rtl bench flow signoff test tolerance review crossings wake-mismatch curves tables clean
 all: netlists rtl layout
 
 # NETLISTS
@@ -57,6 +57,7 @@ test:
 	python3 tests/test_hold_leakage_split.py
 	python3 tests/test_sequencer_report.py
 	python3 tests/test_model_bench.py
+	python3 tests/test_datasheet_tables.py
 	rm -rf build/rtl/sequencer_bench build/rtl/sequencer_reset
 	SIGNOFF_DIR=build/rtl/sequencer_bench bash benches/sequencer_bench.sh > /dev/null
 	grep '^MISS\|^LISTED MISS\|^listed miss not seen\|^checks\|^listed_misses\|^failures' build/rtl/sequencer_bench/sequencer_bench.log
@@ -139,6 +140,64 @@ wake-mismatch: all
 flow:
 	rm -rf build/flow
 	SIGNOFF_DIR=build/flow bash flow/sequencer.sh
+
+# DATASHEET CURVES
+# One run a target, so make -j3 spreads them. The pictures in doc/curves/ are generated here
+# and committed.
+CURVE_CORNERS := typical slow_cold fast_hot fast_hot_low
+CURVE_RUNS := $(foreach corner,typical slow_cold fast_hot,build/curves/wake_curve-$(corner).txt) \
+  $(foreach bench,refresh_curve pedestal droop loop_curve,$(CURVE_CORNERS:%=build/curves/$(bench)-%.txt))
+CURVE_AT_wake_curve := --at vin=0.35
+CURVE_AT_refresh_curve := --at vin=0.35
+CURVE_AT_pedestal := --at vin=0.25,0.275,0.3,0.325,0.35
+CURVE_AT_droop := --at temp=-40,-15,10,35,60,85 --at vin=0.25
+CURVE_SOURCES := $(CONFIG) benches/wake.sp benches/pmu.inc benches/refresh.sp benches/pedestal.sp \
+  benches/droop.sp benches/loop.sp
+CURVE_VENV := build/curves/venv
+
+curves: $(CURVE_RUNS) build/curves/hold_switch.svg $(CURVE_VENV)/installed
+	$(CURVE_VENV)/bin/python doc/curves/plot.py build/curves doc/curves signoff/sample_hold.limits.toml
+	@command -v rsvg-convert > /dev/null || (apt-get update && apt-get install -y librsvg2-bin)
+	rsvg-convert build/curves/hold_switch.svg -o doc/curves/hold_switch.png
+
+$(CURVE_VENV)/installed:
+	python3 -m venv $(CURVE_VENV)
+	$(CURVE_VENV)/bin/pip install matplotlib
+	touch $@
+
+build/curves/config.toml: doc/curves/decks.py $(CURVE_SOURCES)
+	python3 doc/curves/decks.py build/curves $(CONFIG)
+
+# As in the crossings, a run that fails leaves NAME.failed and no NAME.txt.
+build/curves/%.txt: build/curves/config.toml $(CURVE_SOURCES) | all
+	signoff sim $< $(firstword $(subst -, ,$*)) --corner $(lastword $(subst -, ,$*)) \
+	  $(CURVE_AT_$(firstword $(subst -, ,$*))) --samples 0 --out build/curves/$* -j 1 > build/curves/$*.failed
+	mv build/curves/$*.failed $@
+
+# xschem leaves a simulations/ folder beside the sheet, so it prints a copy under build/.
+build/curves/hold_switch.svg: xschem/hold_switch.sch xschem/xschemrc
+	@mkdir -p build/curves/schematic $(HOME)/.xschem
+	cp xschem/hold_switch.sch build/curves/schematic/
+	cd build/curves/schematic && xschem -n -q -x --rcfile $(abspath xschem/xschemrc) \
+	  --tcl 'set undo_type memory; set dark_colorscheme 0' \
+	  --command 'xschem zoom_full; xschem print svg $(abspath $@); xschem exit closewindow force' hold_switch.sch
+	@test -s $@
+
+# DATASHEET TABLES
+# Every bench the hold core bears on, run again with the core on the schematic. The extracted
+# figures are those of the last sign-off run, or of EXTRACTED_VALUES made by EXTRACTED_RUN.
+TABLE_BENCHES := wake refresh pedestal droop supply stale_wake ktc
+EXTRACTED_VALUES ?= build/signoff/sample_hold/spec/values.csv
+EXTRACTED_RUN ?= signoff run $(CONFIG)
+
+tables: $(TABLE_BENCHES:%=build/datasheet/schematic/%.txt)
+	python3 doc/tables.py --config $(CONFIG) --extracted $(EXTRACTED_VALUES) \
+	  --extracted-run '$(EXTRACTED_RUN)' --output doc/datasheet_tables.rst
+
+build/datasheet/schematic/%.txt: benches/%.sp $(CONFIG) | all
+	@mkdir -p $(@D)
+	signoff sim $(CONFIG) $* --schematic --out build/datasheet/schematic/$* -j 1 > $(@D)/$*.failed
+	mv $(@D)/$*.failed $@
 
 signoff: all
 	signoff run signoff/hold_core.toml

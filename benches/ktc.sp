@@ -21,6 +21,11 @@ xsample_driver sample sample_in vddd 0 sg13g2_buf_2
 xdut vin vout sample enable vdda 0 sample_hold
 cload vout 0 10p
 
+* At slow_cold the DC search fails from a cold start once the buffer has its start timer.
+* It converges when it starts from the running bias and output, past the start phase.
+.nodeset v(xdut.nbias)=0.4 v(xdut.xbuffer.xamplifier.pbias)={vdd-0.5} v(xdut.xbuffer.xamplifier.started)={vdd}
++ v(xdut.xbuffer.xamplifier.hold_low)=0 v(vout)={vin} v(xdut.xbuffer.xamplifier.first)=0.35
+
 .control
 op
 let hold_error_mv = (v(xdut.hold) - v(reference)) * 1e3
