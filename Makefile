@@ -151,8 +151,8 @@ CURVE_AT_wake_curve := --at vin=0.35
 CURVE_AT_refresh_curve := --at vin=0.35
 CURVE_AT_pedestal := --at vin=0.25,0.275,0.3,0.325,0.35
 CURVE_AT_droop := --at temp=-40,-15,10,35,60,85 --at vin=0.25
-CURVE_SOURCES := $(CONFIG) benches/wake.sp benches/pmu.inc benches/refresh.sp benches/pedestal.sp \
-  benches/droop.sp benches/loop.sp
+CURVE_SOURCES := $(CONFIG) benches/wake.sp benches/pmu.inc benches/pmu_reference.inc benches/refresh.sp \
+  benches/pedestal.sp benches/droop.sp benches/loop.sp
 CURVE_VENV := build/curves/venv
 
 curves: $(CURVE_RUNS) build/curves/hold_switch.svg $(CURVE_VENV)/installed

@@ -1,7 +1,6 @@
 import math
 import os
 import re
-import shutil
 import subprocess
 import sys
 
@@ -10,9 +9,7 @@ CELLS = ("hold_core", "buffer_amplifier", "beta_bias")
 STDCELL = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 MODEL = "rtl/sample_hold_model.sv"
 SEQUENCER = "rtl/sequencer.sv"
-SEQUENCER_IMAGE = "build/rtl/sequencer.vvp"
 TOP = "benches/model_wake.sv"
-WAKE = "benches/wake.sp"
 DEFAULT_VIN = 0.3
 
 # deck, figures it must print
@@ -21,7 +18,15 @@ REFRESH = ("model_refresh", ("refresh_tau_ns", "refresh_residual_uv", "pedestal_
 SLEEP = ("model_sleep", ("droop_mv_per_ms", "sleep_step_mv", "held_offset_uv"))
 ENABLE = ("model_enable", ("wake_step_mv", "awake_droop_mv_per_ms", "buffer_error_mv",
                            "start_us", "start_level_mv", "slew_v_per_us", "settle_tau_ns"))
-TRANSISTOR_WAKE = ("transistor_wake", ("transistor_offset_uv",))
+TRANSISTOR = ("model_transistor", ("transistor_offset_uv",))
+
+# signal, levels it takes after reset in the wake stimulus, deck parameters of those edges
+EDGES = (
+    ("enable", "101", ("enable_rise", "enable_fall", "wake_enable_rise")),
+    ("sample", "10", ("sample_rise", "sample_fall")),
+    ("reference_request", "10", ("request_rise", "request_fall")),
+)
+EDGE = re.compile(r"edge (\w+) ([01xz]) (\S+)")
 
 # model parameter, figure it is set from
 PARAMETERS = (
@@ -114,26 +119,6 @@ def prepare(template, includes, parameters, cells=CELLS):
     return lines
 
 
-def transistor_wake(includes, vin, sequencer_image):
-    """The wake bench as signoff runs it, with its own sequencer image and one more figure."""
-    lines = prepare(os.path.join(ROOT, WAKE), includes, {"vin": vin})
-    image = os.path.join(ROOT, SEQUENCER_IMAGE)
-    places = [index for index, line in enumerate(lines) if image in line]
-    if len(places) != 1:
-        raise BenchError(f"{WAKE}: the sequencer image is named {len(places)} times, expected once")
-    lines[places[0]] = lines[places[0]].replace(image, sequencer_image)
-    ends = [index for index, line in enumerate(lines) if line.strip().lower() == ".endc"]
-    if len(ends) != 1:
-        raise BenchError(f"{WAKE}: {len(ends)} .endc lines, expected one")
-    lines[ends[0]:ends[0]] = [
-        "if (end_deviation lt 1e-3) & (abs(asleep_output) lt 10m)",
-        "  let transistor_offset_uv = (final - input_level) * 1e6",
-        "  echo \"transistor_offset_uv = $&transistor_offset_uv\"",
-        "end",
-    ]
-    return lines
-
-
 # RUNS
 
 def read_figures(text, names, source):
@@ -193,6 +178,35 @@ def model_parameters(text):
     return re.findall(r"parameter\s+real\s+(\w+)", text)
 
 
+def sequencer_edges(text, source):
+    """Deck parameters of the sequencer's output edges; the levels from reset are dropped."""
+    levels = {name: [] for name, _, _ in EDGES}
+    for line in text.splitlines():
+        match = EDGE.fullmatch(line.strip())
+        if not match:
+            continue
+        name, level, time = match.groups()
+        if name not in levels:
+            raise BenchError(f"{source}: edge of an unknown signal: {line.strip()}")
+        try:
+            levels[name].append((level, float(time) * 1e-9))
+        except ValueError:
+            raise BenchError(f"{source}: unreadable edge time: {line.strip()}") from None
+    parameters = {}
+    for name, expected, names in EDGES:
+        events = levels[name]
+        while events and events[0][0] == "0":
+            events.pop(0)
+        seen = "".join(level for level, _ in events)
+        if seen != expected:
+            raise BenchError(f"{source}: {name} went through {seen or 'no edge'}, expected {expected}")
+        times = [time for _, time in events]
+        if times != sorted(times):
+            raise BenchError(f"{source}: {name} edges out of order")
+        parameters.update(zip(names, times))
+    return parameters
+
+
 def run_model(directory, vin, figures):
     with open(os.path.join(ROOT, MODEL)) as handle:
         declared = model_parameters(handle.read())
@@ -208,7 +222,8 @@ def run_model(directory, vin, figures):
     command += [os.path.join(ROOT, path) for path in (TOP, MODEL, SEQUENCER)]
     run(command, directory, "model_compile.log")
     text = run(["vvp", "-n", "model_wake.vvp"], directory, "model_wake.log")
-    return read_figures(text, ("model_output",), "model_wake.log")
+    return read_figures(text, ("model_output",), "model_wake.log"), \
+        sequencer_edges(text, "model_wake.log")
 
 
 # FIGURES
@@ -248,12 +263,11 @@ def main():
         held_level = vin + figures["held_offset_uv"] * 1e-6
         figures.update(block(directory, ENABLE, includes, {"vin": vin, "held_level": held_level}))
 
-        figures.update(run_model(directory, vin, figures))
+        model_figures, edges = run_model(directory, vin, figures)
+        figures.update(model_figures)
 
-        image = os.path.join(directory, "sequencer.vvp")
-        shutil.copyfile(os.path.join(ROOT, SEQUENCER_IMAGE), image)
-        deck, names = TRANSISTOR_WAKE
-        figures.update(simulate(directory, deck, transistor_wake(includes, vin, image), names))
+        # The transistors get the very edges that the sequencer gave the model.
+        figures.update(block(directory, TRANSISTOR, includes, {"vin": vin, **edges}))
         result = agreement(vin, figures)
     except (BenchError, OSError) as error:
         print(f"model: {error}", file=sys.stderr)

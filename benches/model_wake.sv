@@ -86,6 +86,13 @@ module model_wake #(
   always #1 reference = (reference_request ? VIN : 0.0)
       + (reference - (reference_request ? VIN : 0.0)) * $exp(-1.0 / REFERENCE_TAU_NS);
 
+  // SEQUENCER EDGES
+  // The model bench replays them in its transistor run.
+  always @(enable) if ($realtime > 0) $display("edge enable %b %.4f", enable, $realtime);
+  always @(sample) if ($realtime > 0) $display("edge sample %b %.4f", sample, $realtime);
+  always @(reference_request)
+    if ($realtime > 0) $display("edge reference_request %b %.4f", reference_request, $realtime);
+
   // OUTPUT AVERAGE
   initial begin
     #(AVERAGE_FROM_NS + 0.5);

@@ -55,6 +55,12 @@ Drawn hold core
 - Magic assigns the whole vss diffusion of the switch row to one of the shorted end dummies (as of about 107 um2). LVS drops the dummy, and no bench is affected.
 - The first leakage deck took the source terminal of every switch device as the side facing the hold. PSP swaps drain and source internally when they are reversed (sdint = -1), which happens to M2S at slow_cold, vin 0.35 V, so the deck printed M2S's current on its aux2 side there, and its balance test was too loose to notice. The split is now a command bench, hold_leakage_split, which reads each device's orientation and flattens the extracted or schematic netlist itself.
 
+Real-number model
+-----------------
+
+- The first model, with the pedestal, droop, steps and buffer error of the block runs alone, settled 15 uV above the transistors at typical. Three effects were missing, and each is now measured in its own block run. The refresh after reset starts from an empty hold, and the auxiliary node, which keeps the previous level, shares it with the hold at the sampling edge, so that pedestal is -52 uV against -37 uV from a held level. In hold the auxiliary pair is on, so the input side falling to 0 V reaches the hold through the T (about -20 uV). The drift while awake differs from the drift asleep (1.95 against 0.99 mV/ms at fast_hot).
+- The model bench first ran the transistor wake with the sequencer acting through d_cosim, as the wake bench does. That run took 5.7 minutes a corner, almost all of it the 4 MHz clock edges through the 100 us hold, so the planted buffer fault, which reruns the bench at four corners one after another, took 24 minutes of CI. The transistor run now replays the edges that the sequencer gave the model in its Icarus run, through the same output cells, and takes 44 s at typical. Its settled output moved by 0.1 uV.
+
 Sequencer in the transistor benches
 -----------------------------------
 

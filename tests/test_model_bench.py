@@ -99,15 +99,37 @@ def open_cell_fails():
           "subckt hold_core has no .ends")
 
 
-def wake_deck():
-    lines = model.transistor_wake(["header.spice"], 0.35, "/run/sequencer.vvp")
+def read_wake(case):
+    with open(os.path.join(CASES, case)) as handle:
+        return model.sequencer_edges(handle.read(), case)
+
+
+def edges_known_answer():
+    edges = read_wake("model_wake_log.txt")
+    assert close(edges["enable_rise"], 2250.5e-9) and close(edges["request_rise"], 2250.5e-9)
+    assert close(edges["sample_rise"], 10250.5e-9) and close(edges["sample_fall"], 12000.5e-9)
+    assert close(edges["request_fall"], 12250.5e-9) and close(edges["enable_fall"], 12500.5e-9)
+    assert close(edges["wake_enable_rise"], 112500.5e-9)
+
+
+def missing_wake_fails():
+    fails(lambda: read_wake("model_wake_no_wake_log.txt"), "enable went through 10, expected 101")
+
+
+def garbled_edge_fails():
+    fails(lambda: read_wake("model_wake_garbled_log.txt"), "unreadable edge time")
+
+
+def transistor_deck():
+    edges = read_wake("model_wake_log.txt")
+    lines = model.prepare(os.path.join(ROOT, "benches", "model_transistor.sp"), ["header.spice"],
+                          {"vin": 0.35, **edges})
     text = "\n".join(lines)
     assert lines[1] == ".include header.spice"
-    assert ".param vin = 0.35\n" in text
-    assert 'sim_args=["/run/sequencer.vvp"]' in text and "$ROOT" not in text
+    assert ".param vin = 0.35\n" in text and ".param sample_fall = 1.20005e-05\n" in text
+    assert ".param wake_enable_rise = 0.0001125005\n" in text
+    assert "$ROOT" not in text and "d_cosim" not in text
     assert ".subckt hold_core" not in text and ".subckt sample_hold" in text
-    end = lines.index(".endc")
-    assert lines[end - 2].strip().startswith('echo "transistor_offset_uv')
 
 
 def model_parameters_all_set():
@@ -118,7 +140,8 @@ def model_parameters_all_set():
 
 TESTS = [enable_log, failed_measure_fails, garbled_figure_fails, missing_figure_fails,
          repeated_figure_fails, nan_figure_fails, agreement_known_answer, deck_known_answer,
-         vin_twice_fails, open_cell_fails, wake_deck, model_parameters_all_set]
+         vin_twice_fails, open_cell_fails, edges_known_answer, missing_wake_fails,
+         garbled_edge_fails, transistor_deck, model_parameters_all_set]
 
 if __name__ == "__main__":
     run_tests(TESTS, "model_bench")
