@@ -186,7 +186,7 @@ build/curves/hold_switch.svg: xschem/hold_switch.sch xschem/xschemrc
 # DATASHEET TABLES
 # Every bench the hold core bears on, run again with the core on the schematic. The extracted
 # figures are those of the last sign-off run, or of EXTRACTED_VALUES made by EXTRACTED_RUN.
-TABLE_BENCHES := wake refresh pedestal droop supply stale_wake ktc
+TABLE_BENCHES := wake refresh pedestal droop supply stale_wake ktc model
 EXTRACTED_VALUES ?= build/signoff/sample_hold/spec/values.csv
 EXTRACTED_RUN ?= signoff run $(CONFIG)
 
@@ -198,6 +198,11 @@ build/datasheet/schematic/%.txt: benches/%.sp $(CONFIG) | all
 	@mkdir -p $(@D)
 	signoff sim $(CONFIG) $* --schematic --out build/datasheet/schematic/$* -j 1 > $(@D)/$*.failed
 	mv $(@D)/$*.failed $@
+
+build/datasheet/schematic/model.txt: benches/model.py benches/model_transistor.sp $(CONFIG) | all
+	@mkdir -p $(@D)
+	signoff sim $(CONFIG) model --schematic --out build/datasheet/schematic/model -j 1 > $(@D)/model.failed
+	mv $(@D)/model.failed $@
 
 signoff: all
 	signoff run signoff/hold_core.toml

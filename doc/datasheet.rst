@@ -5,6 +5,27 @@ Craholt holds a 0.25 to 0.35 V reference on a 10 pF MIM capacitor so that the PM
 
 The switch is a same-type cancellation switch: two equal NMOS devices in the main path, an equal auxiliary pair driven in antiphase that absorbs the main path's channel charge, and a T-connected pseudo-resistor that keeps the auxiliary path's off resistance far above the main one's. In hold, a PMOS clamp lifts the node between the main devices to vdda and the T's shunt leg returns to vdda, so every off device at the hold node has a negative gate-source voltage.
 
+Block diagram
+-------------
+
+::
+
+             vddd                              vdda
+  clk   ──► ┌───────────┐ sample ┌──────────────┐ ck, ckb  ┌─────────────┐ hold ┌───────────────┐
+  wake  ──► │ sequencer │───────►│ phase_driver │ clamp_n  │ hold_switch │──┬──►│ output_buffer │──► vout
+  rst_n ──► │   (SV)    │        └──────────────┘─────────►│  M1 ─ M1S   │  │   └───────▲───────┘   10 pF
+            │           │ enable                  vin ────►│  M2 ─T─ M2S │ ┌┴─────────────┐  │ nbias
+            └───────────┘──────────────┐                   └─────────────┘ │hold_capacitor│ ┌┴──────────┐
+       ready, reference_request ◄──    └──────────── enable ──────────────►│ 16 x cmim    │ │ beta_bias │
+                                                                           └──────────────┘ └───────────┘
+
+The hold core (phase driver, switch and capacitor) is drawn. The output buffer is a PMOS-input two-stage Miller amplifier in unity gain, and the bias is a beta multiplier with its own start-up. The sequencer is synthesisable SystemVerilog on the always-on logic supply.
+
+.. figure:: curves/hold_switch.png
+   :width: 600
+
+   The switch as xschem prints it: the main path M1 and M1S on top, the auxiliary path M2 and M2S below with the T pseudo-resistor MR1, MR2 and MR3 between them.
+
 Pins
 ----
 
@@ -48,35 +69,246 @@ Pins
      - supply
      - analog supply, always-on logic supply, ground
 
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - Minimum
+     - Typical
+     - Maximum
+   * - vdda, vddd (V)
+     - 1.08
+     - 1.2
+     - 1.32
+   * - Temperature (C)
+     - -40
+     - 27
+     - 85
+   * - vin (V)
+     - 0.25
+     -
+     - 0.35
+   * - Source impedance of vin and clk (kOhm)
+     -
+     - 5
+     - 5
+   * - Load on vout (pF)
+     -
+     - 10
+     - 10
+   * - clk frequency (MHz)
+     -
+     - 4
+     -
+
+The sign-off corners are typical (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C, slow passives), fast_hot (ff, 1.32 V, 85 C, fast passives) and fast_hot_low (ff, 1.08 V, 85 C, fast passives), with vddd equal to vdda. The droop is taken at 85 C at every corner.
+
 Operation
 ---------
 
 Between refreshes the macro sleeps with its bias and buffer off and vout at vss. A refresh is started by a timer every 640 clocks (160 us) counted from the last sampling edge. The sequencer raises enable and reference_request, waits 32 clocks for the bias, the buffer and the reference, opens the sample window for 7 clocks (1.75 us) and returns to sleep 2 clocks after the sampling edge (the falling edge of sample).
 
-A wake request is synchronised in two flip-flops. enable rises, and ready follows 32 clocks after enable, 8.5 us after wake in the wake bench at typical. The buffer holds vout at vss for a start phase of 0.60 to 1.61 us after enable while its bias settles, then brings it up without overshoot. vout is within 1 mV of its final value well before ready, 1.4 to 2.9 us after wake over the corners, and never more than 0.09 mV above it (wake bench of the sign-off run of 2026-12-25, extracted hold core with the buffer and bias on the schematic).
+A wake request is synchronised in two flip-flops. enable rises, and ready follows 32 clocks after enable, 8.5 us after wake in the wake bench at typical. For a start phase of 0.60 to 1.61 us after enable the buffer holds vout low (43 to 93 mV) while its bias settles, then brings it up without overshoot. vout is within 1 mV of its final value 1.4 to 2.9 us after wake, well before ready. A wake does not sample. A refresh that falls due during a wake starts once ready is high, waits 20 clocks for the reference alone, and leaves ready high.
 
-Accuracy is untrimmed. The output error rows hold at the process corners without mismatch, but the buffer's offset dominates the output error over mismatch: over 30 mismatch samples at typical and vin 0.3 V, the output minus input after wake has a sigma of 5.24 mV and ranges from -13.7 to +9.9 mV (``make wake-mismatch``). A PMU that needs 1 mV of absolute accuracy must trim or calibrate the output.
-
-In sleep the hold node is not the reference. When enable falls, the buffer's input pair takes its channel charge from the hold, which steps down by 0.47 to 0.67 mV and returns when the buffer wakes (0.43 to 0.70 mV back), in the droop and wake benches of the same run. Only vout after wake is specified. A wake does not sample. A refresh that falls due during a wake starts once ready is high, waits 20 clocks for the reference alone, and leaves ready high.
+A wake pulse shorter than a clock that spans a rising clock edge is taken by the synchroniser and raises enable for exactly one clock, without ready. One that falls between two edges is not seen.
 
 After reset the hold is stale. The first refresh starts at once, and a wake that arrives before its sampling edge raises ready only 8 clocks (2 us) after that edge, about 12 us after reset release.
+
+.. list-table:: Sequencer timing at 4 MHz
+   :header-rows: 1
+
+   * - Interval
+     - Clocks
+     - Time
+   * - Refresh period, from the sampling edge
+     - 640
+     - 160 us
+   * - Settling wait of a refresh from sleep (bias, buffer, reference)
+     - 32
+     - 8 us
+   * - Reference wait of a refresh during a wake
+     - 20
+     - 5 us
+   * - Sample window
+     - 7
+     - 1.75 us
+   * - Sampling edge to sleep
+     - 2
+     - 0.5 us
+   * - enable to ready
+     - 32
+     - 8 us
+   * - Sampling edge to ready on a stale hold
+     - 8
+     - 2 us
 
 Requirements on the PMU
 -----------------------
 
 - The reference must settle to within 0.1 mV of its final value within 5 us (20 clocks) of reference_request rising. The sequencer's 20-clock wait during a wake is set by this limit, and the 32-clock wait from sleep covers it.
 - The reference and clk are driven through at most 5 kOhm.
+- rst_n may be asserted at any time, but must be released within 50 ns after a rising edge of clk. The sequencer has no reset synchroniser, and its timing takes the release as data launched on clk.
 - The hold is valid only while clk runs. A PMU that stops clk must pulse rst_n after restarting it, so that a refresh comes before the next ready.
+
+Electrical characteristics
+--------------------------
+
+Every row of the specification and of the project is given below as its minimum, typical and maximum over the sign-off corners. Where the hold core bears on a row, the figures with the core on the schematic stand beside those with the core extracted. The sign-off judges every row with the core extracted. The specification sets the mismatch pedestal on the schematic, which is that row's schematic column. The tables are written by ``make tables`` from the runs that they name.
+
+.. include:: datasheet_tables.rst
+
+Not guaranteed
+--------------
+
+- Accuracy is untrimmed. The output error rows hold at the process corners without mismatch, but the buffer's offset dominates the output error over mismatch: over 30 mismatch samples at typical and vin 0.3 V, the output minus input after wake has a sigma of 5.24 mV and ranges from -13.7 to +9.9 mV (``make wake-mismatch`` of 2026-12-25, extracted core). A PMU that needs 1 mV of absolute accuracy must trim or calibrate the output.
+- In sleep the hold node is not the reference. When enable falls, the buffer's input pair takes its channel charge from the hold, which steps down by 0.47 to 0.67 mV (droop bench, 85 C) and returns when the buffer wakes (0.43 to 0.70 mV back, wake bench), in the sign-off run of 2026-12-25. Only vout after wake is specified.
+- vout before ready. It stays below 0.1 V through the start phase and overshoots its final value by 0.09 mV at most (sign-off run), but only ready says that it is valid.
+- The sleep current is specified at typical only. At ff with slow passives, 1.08 V and 85 C it reaches 58 nA (``make crossings``).
+
+Curves
+------
+
+All curves come from ``make curves`` of 2026-12-25, with the hold core extracted and the buffer and bias on the schematic, except the loop, which has no hold core.
+
+.. figure:: curves/wake.png
+   :width: 600
+
+   vout after a wake request that follows a 100 us hold, vin 0.35 V, at typical, slow_cold and fast_hot (wake bench with its waveforms written). The lower panel shows vout minus its settled value, with the 1 mV band shaded. The legend gives each corner's wake time.
+
+.. figure:: curves/refresh.png
+   :width: 600
+
+   Error of the hold node during the sample window of a refresh from an empty hold, vin 0.35 V, at the four corners, up to 5 ns before the sampling edge (refresh bench with its waveforms written). The dashed line is the 0.1 mV limit.
+
+.. figure:: curves/pedestal.png
+   :width: 600
+
+   Hold pedestal against the input level, five inputs from 0.25 to 0.35 V, at the four corners (pedestal bench). The limit is 0.2 mV either way.
+
+.. figure:: curves/droop.png
+   :width: 600
+
+   Droop of the hold from -40 to 85 C at the process and supply of each corner, vin 0.25 V (droop bench swept in temperature). The dashed line is the 5 mV/ms limit, which applies at 85 C, and the dotted line the 1 mV/ms stretch goal.
+
+.. figure:: curves/loop.png
+   :width: 600
+
+   Loop gain and phase of the output buffer in unity gain with 10 pF, at the four corners (loop bench with its response written, buffer and bias on the schematic). The legend gives each corner's phase margin.
+
+Real-number model
+-----------------
+
+``rtl/sample_hold_model.sv`` models the macro at its pins (vin and vout as reals, sample and enable as logic) for system simulation. While sample is high the hold approaches vin with the refresh time constant. The sampling edge adds the pedestal and a share of the hold's movement during the track phase, because the auxiliary node keeps the previous level. In hold the hold drifts at the droop rate (asleep or awake), follows the input side's movement through the auxiliary path, and steps at sleep entry and at wake. After enable, vout sits at the start level through the start phase, then rises at the buffer's slew rate and settles with its time constant to the hold plus the buffer's error. Its defaults are the typical corner's figures. The model bench measures every parameter at each corner on the extracted core with the buffer and bias on the schematic, runs the model with the sequencer under the wake bench's stimulus (reset, the first refresh, a 100 us hold and a wake), replays the sequencer's edges from that run into the transistors, and compares the two settled outputs.
+
+.. list-table:: Model parameters from the model bench, vin 0.3 V (extracted hold core, buffer and bias on the schematic, at each corner's own temperature)
+   :header-rows: 1
+
+   * - Parameter
+     - typical
+     - slow_cold
+     - fast_hot
+     - fast_hot_low
+   * - REFRESH_TAU_NS, refresh time constant (ns)
+     - 86.7
+     - 149.3
+     - 67.7
+     - 85.5
+   * - PEDESTAL_MV, pedestal from a held level (mV)
+     - -0.037
+     - -0.022
+     - -0.029
+     - -0.014
+   * - PEDESTAL_SHARE_MV_PER_V, pedestal per volt moved in track (mV/V)
+     - 0.051
+     - 0.141
+     - 0.007
+     - 0.011
+   * - FEEDTHROUGH_MV_PER_V, input side to hold in hold (mV/V)
+     - 0.068
+     - 0.044
+     - 0.075
+     - 0.077
+   * - DROOP_MV_PER_MS, drift asleep (mV/ms)
+     - 0.094
+     - 0.056
+     - 0.995
+     - -0.009
+   * - AWAKE_DROOP_MV_PER_MS, drift awake (mV/ms)
+     - 0.237
+     - 0.042
+     - 1.953
+     - 0.879
+   * - SLEEP_STEP_MV, hold step at sleep entry (mV)
+     - -0.522
+     - -0.462
+     - -0.625
+     - -0.600
+   * - WAKE_STEP_MV, hold step at wake (mV)
+     - 0.530
+     - 0.452
+     - 0.628
+     - 0.604
+   * - BUFFER_ERROR_MV, settled vout minus hold (mV)
+     - -0.024
+     - -0.029
+     - -0.007
+     - 0.000
+   * - START_US, start phase (us)
+     - 0.95
+     - 1.61
+     - 0.60
+     - 0.62
+   * - START_LEVEL_MV, vout in the start phase (mV)
+     - 66.9
+     - 42.9
+     - 93.3
+     - 87.9
+   * - SLEW_V_PER_US, steepest rise (V/us)
+     - 1.12
+     - 0.73
+     - 1.33
+     - 1.25
+   * - SETTLE_TAU_NS, last approach (ns)
+     - 67.0
+     - 101.6
+     - 36.6
+     - 35.5
+   * - Model minus transistors, settled vout (mV)
+     - -0.0004
+     - -0.0010
+     - -0.0036
+     - -0.0037
+
+The agreement row asks for 0.3 mV, and the model lands within 0.004 mV at every corner. The parameters move with the corner as the circuit does, so a system simulation picks the parameter set of the corner it stands for.
+
+Sequencer implementation
+------------------------
+
+The sequencer (``rtl/sequencer.sv``) goes through the kit's stock OpenROAD flow at 4 MHz (``flow/sequencer.sh``), and is timed on the routed layout at the kit's slow (1.08 V, 125 C) and fast (1.32 V, -40 C) standard-cell corners with a 5% derate, on the kit's one RC extraction corner. Its ports have a budget of 50 ns of the clock period. The flow's own LVS step fails as installed and is not run.
+
+.. list-table:: Routed sequencer (sign-off run of 2026-12-25)
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - Standard cells
+     - 203 after the clock tree (3,322 um2) on a 9,954 um2 core, filled before routing
+   * - Setup slack, slow and fast (ns)
+     - 197.74, 198.92
+   * - Hold slack, slow and fast (ns)
+     - 0.738, 0.187
+   * - Routing and DRC violations
+     - 0
+
+Its own testbench drives the real-number model with the PMU's reference and checks every rule of the operation above, including the wake glitches, reset in a refresh and a 2 ms clock stop. The one case that fails by design is listed: after a clock stop without the rst_n pulse, ready rises on the old hold.
 
 Layout
 ------
 
-The hold core (phase driver, switch and hold capacitor) is drawn, 133.4 um x 145.3 um (19,388 um2, from ``signoff run signoff/hold_core.toml``). The 16 capacitor units form a 4 x 4 common-centroid array inside a ring of 20 dummy units, wired to the hold node by an H-tree on TopMetal2 from the array's centre. The switch devices M1, M1S, M2S and M2 stand in one row between dummy gates, under the array's edge, with the driver beside them. The output buffer and the bias are not drawn yet.
+The hold core is drawn, 133.4 um x 145.3 um (19,388 um2, from ``signoff run signoff/hold_core.toml``). The 16 capacitor units form a 4 x 4 common-centroid array inside a ring of 20 dummy units, wired to the hold node by an H-tree on TopMetal2 from the array's centre. The switch devices M1, M1S, M2S and M2 stand in one row between dummy gates, under the array's edge, with the driver beside them. The output buffer and the bias are not drawn yet.
 
 .. image:: hold_core_layout.png
    :width: 400
-
-Performance
------------
-
-The figures are collected in the README's table of results, each with the run that made it.

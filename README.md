@@ -17,7 +17,7 @@ Craholt is a reference sample-and-hold macro for a power-management chip on IHP 
 
 ## Results
 
-The figures come from the sign-off runs `make signoff` of 2026-12-25 (`signoff run` on `signoff/hold_core.toml` and `signoff/sample_hold.toml`) at the four corners typical, slow_cold, fast_hot and fast_hot_low (85 C for droop). Every bench of the macro simulates the drawn hold core as extracted (capacitance only) together with the output buffer and bias on the schematic, with junction areas and estimated wire loads; the Source column says which. signoff's own tables label these mixed runs "schematic", while the run's netlist `build/signoff/sample_hold/netlists/hold_core.spice` is the extraction. No real-number model exists yet.
+The figures come from the sign-off runs `make signoff` of 2026-12-25 (`signoff run` on `signoff/hold_core.toml` and `signoff/sample_hold.toml`) at the four corners typical, slow_cold, fast_hot and fast_hot_low (85 C for droop). Every bench of the macro simulates the drawn hold core as extracted (capacitance only) together with the output buffer and bias on the schematic, with junction areas and estimated wire loads; the Source column says which. signoff's own tables label these mixed runs "schematic", while the run's netlist `build/signoff/sample_hold/netlists/hold_core.spice` is the extraction. The logic rows come from the sequencer's own benches in Icarus and from its routed layout, in the same run. doc/datasheet.rst has every row's minimum, typical and maximum, with the figures of the core on the schematic beside the extracted ones.
 
 | Row | Limit | Worst figure | Where | Source |
 |---|---|---|---|---|
@@ -36,8 +36,15 @@ The figures come from the sign-off runs `make signoff` of 2026-12-25 (`signoff r
 | Bias start-up after a 10 us supply ramp | at most 5 us | 0 us (settled before the ramp ends) | every corner | schematic |
 | Output minus input at ready, wake held through reset | within 2 mV | -0.146 mV | slow_cold, vin 0.35 V | extracted core, schematic buffer |
 | Output overshoot after wake (project row) | at most 2 mV | 0.087 mV | fast_hot_low, vin 0.35 V | extracted core, schematic buffer |
-| Model against transistors | within 0.3 mV | not built | | model |
-| Sequencer bench, reset test, routed slack | 0 failures, 0 unknowns, no negative slack | not built | | |
+| Model against transistors, settled output after a 100 us hold and wake | within 0.3 mV | -0.0037 mV | fast_hot_low, vin 0.3 V | model against extracted core, schematic buffer |
+| Buffer's settled output minus the hold, the model's parameter (project row) | within 0.5 mV | -0.029 mV | slow_cold, vin 0.3 V | extracted core, schematic buffer |
+| Sequencer bench around the model | 0 failures | 0 (1198 checks, one listed miss) | | RTL and model in Icarus |
+| Reset test | 0 unknown output bits | 0 | | RTL in Icarus |
+| Routed sequencer, setup slack at slow and fast, 5% derate | at least 0 | 197.7 ns, 198.9 ns | | routed layout, OpenROAD |
+| Routed sequencer, hold slack at slow and fast, 5% derate | at least 0 | 0.738 ns, 0.187 ns | | routed layout, OpenROAD |
+| Routed sequencer, routing and DRC violations | 0 | 0 | | routed layout, OpenROAD |
+
+The sequencer bench's listed miss is the clock-stop case without the rst_n pulse that the PMU must give after restarting clk: the hold then still counts as fresh. It is kept in the bench and named in tests/cases/sequencer_misses.txt. The routed sequencer has 203 standard cells after the clock tree on a 9,954 um2 core, timed on the kit's one RC corner at the slow and fast Liberty corners. The flow's own LVS step (`make lvs`) fails as installed on this machine and is not run.
 
 The drawn core, `signoff run signoff/hold_core.toml`: zero DRC errors, an LVS match (52 devices, 5 ports) and SIGNOFF PASS. Its area is 19,388 um2 (133.4 um x 145.3 um). The extracted capacitance from the hold node to the clock lines (`make coupling`) is 0.012 fF to ck, 0.038 fF to ckb, 0.010 fF to clamp_n, and none extracted to sample or to the driver's inner nodes, 0.059 fF in all against the 1.7 fF that would move the hold by the whole pedestal limit.
 
@@ -49,13 +56,13 @@ The main job, the wake bench at the typical corner (builds the netlists and the 
 
     make bench BENCH=wake CORNER=typical
 
-The tests (the sequencer's own test in Icarus, and short tests of the coupling report and the leakage split):
+The tests (the sequencer's bench around the model and its reset test in Icarus, and short tests of the scripts that measure or read reports):
 
     make test
 
-The whole sign-off, as CI runs it, is `make signoff` (or `.ci/run`, which installs what it needs first). Runs recorded outside CI are `make review` (hold leakage split and buffer headroom), `make tolerance`, `make crossings` (use `make -j4`) and `make wake-mismatch`.
+The whole sign-off, as CI runs it, is `make signoff` (or `.ci/run`, which installs what it needs first). Runs recorded outside CI are `make review` (hold leakage split and buffer headroom), `make tolerance`, `make crossings` (use `make -j4`) and `make wake-mismatch`. `make flow` runs the sequencer's flow alone. `make curves` (use `make -j3`; it installs matplotlib in a virtual environment under build/) regenerates the datasheet's curves in doc/curves/, and `make tables` runs the benches again with the core on the schematic and writes the datasheet's corner tables, doc/datasheet_tables.rst, from them and the last `make signoff`.
 
-The project needs `signoff`, the sign-off command installed on the design machine, together with ngspice 45 with d_cosim, Icarus Verilog, xschem, a Python with the klayout module in `$PYTHON_EXE`, and the IHP SG13G2 kit under `$PDK_ROOT`. `signoff run` ends with a verdict line, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, with its figure and reason.
+The project needs `signoff`, the sign-off command installed on the design machine, together with ngspice 45 with d_cosim, Icarus Verilog, xschem, Yosys, OpenROAD with the OpenROAD flow scripts in `$FLOW_HOME`, a Python with the klayout module in `$PYTHON_EXE`, and the IHP SG13G2 kit under `$PDK_ROOT`. `signoff run` ends with a verdict line, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, with its figure and reason.
 
 ## Layout of the repository
 
@@ -64,8 +71,9 @@ The project needs `signoff`, the sign-off command installed on the design machin
 | xschem/ | leaf cells: hold_switch, phase_driver, hold_capacitor, buffer_amplifier, beta_bias |
 | layout/ | the KLayout script that draws hold_core, the hold coupling report and the layout pictures |
 | spice/ | hand-written levels: hold_core, output_buffer, sample_hold |
-| rtl/ | the sequencer |
-| benches/ | ngspice testbenches and the sequencer's d_cosim harness |
+| rtl/ | the sequencer and the macro's real-number model |
+| benches/ | ngspice testbenches, the sequencer's d_cosim harness, the model bench, and the sequencer's bench and reset test |
+| flow/ | the sequencer's flow script, its OpenROAD settings and constraints |
 | signoff/ | sign-off configuration, the locked limits, and the pending list |
-| doc/ | datasheet, design review, design notes, pictures of the drawn core (made by `make layout-png`) |
-| tests/ | the sequencer test and its known misses, the script tests, and in tests/cases/ their inputs and the planted-fault patches |
+| doc/ | datasheet and its generated corner tables, design review, design notes, pictures of the drawn core (`make layout-png`), the curves and their generator in doc/curves/ (`make curves`) |
+| tests/ | the script tests, and in tests/cases/ their inputs, the sequencer bench's known misses and the planted-fault patches |
