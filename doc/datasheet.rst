@@ -203,7 +203,7 @@ Real-number model
 
 ``rtl/sample_hold_model.sv`` models the macro at its pins (vin and vout as reals, sample and enable as logic) for system simulation. While sample is high the hold approaches vin with the refresh time constant. The sampling edge adds the pedestal and a share of the hold's movement during the track phase, because the auxiliary node keeps the previous level. In hold the hold drifts at the droop rate (asleep or awake), follows the input side's movement through the auxiliary path, and steps at sleep entry and at wake. After enable, vout sits at the start level through the start phase, then rises at the buffer's slew rate and settles with its time constant to the hold plus the buffer's error. Its defaults are the typical corner's figures. The model bench measures every parameter at each corner on the extracted core with the buffer and bias on the schematic, runs the model with the sequencer under the wake bench's stimulus (reset, the first refresh, a 100 us hold and a wake), replays the sequencer's edges from that run into the transistors, and compares the two settled outputs.
 
-.. list-table:: Model parameters from the model bench, vin 0.3 V (extracted hold core, buffer and bias on the schematic, at each corner's own temperature)
+.. list-table:: Model parameters from the model bench of the sign-off run of 2026-12-25, vin 0.3 V (extracted hold core, buffer and bias on the schematic, at each corner's own temperature)
    :header-rows: 1
 
    * - Parameter
