@@ -111,7 +111,7 @@ Operation
 
 Between refreshes the macro sleeps with its bias and buffer off and vout at vss. A refresh is started by a timer every 640 clocks (160 us) counted from the last sampling edge. The sequencer raises enable and reference_request, waits 32 clocks for the bias, the buffer and the reference, opens the sample window for 7 clocks (1.75 us) and returns to sleep 2 clocks after the sampling edge (the falling edge of sample).
 
-A wake request is synchronised in two flip-flops. enable rises, and ready follows 32 clocks after enable, 8.5 us after wake in the wake bench at typical. For a start phase of 0.60 to 1.61 us after enable the buffer holds vout low (43 to 93 mV) while its bias settles, then brings it up without overshoot. vout is within 1 mV of its final value 1.4 to 2.9 us after wake, well before ready. A wake does not sample. A refresh that falls due during a wake starts once ready is high, waits 20 clocks for the reference alone, and leaves ready high.
+A wake request is synchronised in two flip-flops. enable rises, and ready follows 32 clocks after enable, 8.5 us after wake at typical (wake bench of the sign-off run of 2026-12-25, as are the other figures of this paragraph). For a start phase of 0.60 to 1.61 us after enable the buffer holds vout low (43 to 93 mV, model bench) while its bias settles, then brings it up without overshoot. vout is within 1 mV of its final value 1.4 to 2.9 us after wake, well before ready. A wake does not sample. A refresh that falls due during a wake starts once ready is high, waits 20 clocks for the reference alone, and leaves ready high.
 
 A wake pulse shorter than a clock that spans a rising clock edge is taken by the synchroniser and raises enable for exactly one clock, without ready. One that falls between two edges is not seen.
 
@@ -287,9 +287,9 @@ The agreement row asks for 0.3 mV, and the model lands within 0.004 mV at every 
 Sequencer implementation
 ------------------------
 
-The sequencer (``rtl/sequencer.sv``) goes through the kit's stock OpenROAD flow at 4 MHz (``flow/sequencer.sh``), and is timed on the routed layout at the kit's slow (1.08 V, 125 C) and fast (1.32 V, -40 C) standard-cell corners with a 5% derate, on the kit's one RC extraction corner. Its ports have a budget of 50 ns of the clock period. The flow's own LVS step fails as installed and is not run.
+The sequencer (``rtl/sequencer.sv``) goes through the kit's stock OpenROAD flow at 4 MHz (``flow/sequencer.sh``), and is timed on the routed layout at the kit's slow (1.08 V, 125 C) and fast (1.32 V, -40 C) standard-cell corners with a 5% derate, on the kit's one RC extraction corner. Its ports have a budget of 50 ns of the clock period. The finished layout is checked with the kit's DRC deck. The flow's own LVS step fails as installed and is not run.
 
-.. list-table:: Routed sequencer (sign-off run of 2026-12-25)
+.. list-table:: Routed sequencer (sign-off run of 2026-12-25; the two DRC lines from ``signoff sim signoff/sample_hold.toml sequencer_flow`` of the same day)
    :header-rows: 1
 
    * - Figure
@@ -300,8 +300,10 @@ The sequencer (``rtl/sequencer.sv``) goes through the kit's stock OpenROAD flow 
      - 197.74, 198.92
    * - Hold slack, slow and fast (ns)
      - 0.738, 0.187
-   * - Routing and DRC violations
+   * - Routing, antenna and DRC violations
      - 0
+   * - Density and fill-coverage rules missed
+     - 15, every density rule, since the block has no fill; they are the chip's rules after fill
 
 Its own testbench drives the real-number model with the PMU's reference and checks every rule of the operation above, including the wake glitches, reset in a refresh and a 2 ms clock stop. The one case that fails by design is listed: after a clock stop without the rst_n pulse, ready rises on the old hold.
 

@@ -16,10 +16,13 @@ export SEQUENCER_WORK=$work
 export SEQUENCER_RCX_RULES=$platform/rcx_patterns.rules
 
 # FLOW
-# Stops after routing. The flow's make lvs fails as installed on this machine, so it is not run.
+# Through routing, then the finished layout and the kit's DRC deck on it. The flow's make lvs
+# fails as installed on this machine, so it is not run.
 cd "$work"
 make -f "$FLOW_HOME/Makefile" DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$work/flow" \
   NUM_CORES=2 route > "$work/flow.log" 2>&1 || { tail -40 "$work/flow.log" >&2; exit 1; }
+make -f "$FLOW_HOME/Makefile" DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$work/flow" \
+  NUM_CORES=2 drc > "$work/drc.log" 2>&1 || { tail -40 "$work/drc.log" >&2; exit 1; }
 
 # TIMING
 # One corner a session, with 5% derates.
@@ -35,4 +38,4 @@ done
 # FIGURES
 cd "$root"
 python3 flow/sequencer_report.py "$work/timing_slow.log" "$work/timing_fast.log" \
-  "$reports/5_route_drc.rpt" "$logs/5_2_route.json"
+  "$reports/5_route_drc.rpt" "$logs/5_2_route.json" "$reports/6_drc.lyrdb"

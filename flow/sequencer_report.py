@@ -2,6 +2,7 @@ import json
 import math
 import re
 import sys
+import xml.etree.ElementTree as ElementTree
 
 CORNERS = ("slow", "fast")
 TIMING_LINES = {
@@ -12,6 +13,8 @@ TIMING_LINES = {
 }
 # OpenSTA gives a huge slack when no path is constrained.
 LARGEST_SLACK_NS = 1e6
+# Density and fill coverage are rules of the whole chip after fill, not of a block.
+DENSITY_RULE = re.compile(r"density|coverage ratio", re.IGNORECASE)
 
 
 class ReportError(Exception):
@@ -77,22 +80,54 @@ def route_metrics(path):
     return values
 
 
+def layout_drc(path):
+    """Violations of the kit's deck on the finished layout: (block rules, chip density rules)."""
+    try:
+        database = ElementTree.fromstring(read(path))
+    except ElementTree.ParseError as error:
+        raise ReportError(f"{path}: not a KLayout report database ({error})")
+    descriptions = {}
+    for category in database.iter("category"):
+        name = category.findtext("name")
+        if name is not None:
+            descriptions[name] = category.findtext("description") or ""
+    if not descriptions:
+        raise ReportError(f"{path}: no rule categories")
+    items = database.find("items")
+    if items is None:
+        raise ReportError(f"{path}: no items section")
+    block = density = 0
+    for item in items.iter("item"):
+        name = (item.findtext("category") or "").strip("'")
+        if name not in descriptions:
+            raise ReportError(f"{path}: violation of an unknown rule '{name}'")
+        if DENSITY_RULE.search(descriptions[name]):
+            density += 1
+        else:
+            block += 1
+    return block, density
+
+
 def main(arguments):
-    if len(arguments) != 4:
-        raise ReportError("usage: sequencer_report.py SLOW_LOG FAST_LOG ROUTE_DRC_REPORT ROUTE_METRICS")
-    slow_log, fast_log, drc_report, metrics_file = arguments
+    if len(arguments) != 5:
+        raise ReportError("usage: sequencer_report.py SLOW_LOG FAST_LOG ROUTE_DRC_REPORT ROUTE_METRICS "
+                          "LAYOUT_DRC_DATABASE")
+    slow_log, fast_log, drc_report, metrics_file, layout_database = arguments
     corners = {"slow": timing(slow_log, "slow"), "fast": timing(fast_log, "fast")}
     drc = route_report(drc_report)
     metrics = route_metrics(metrics_file)
     if drc != metrics["detailedroute__route__drc_errors"]:
         raise ReportError(f"the router's report lists {drc} violations and its metrics "
                           f"{metrics['detailedroute__route__drc_errors']}")
+    layout_block, layout_density = layout_drc(layout_database)
 
     lines = []
     for corner in CORNERS:
         lines.append(f"setup_slack_{corner}_ns = {corners[corner]['setup']:.4f}")
         lines.append(f"hold_slack_{corner}_ns = {corners[corner]['hold']:.4f}")
-    lines.append(f"violations = {drc + metrics['detailedroute__antenna__violating__nets']}")
+    lines.append(f"violations = {drc + metrics['detailedroute__antenna__violating__nets'] + layout_block}")
+    lines.append(f"layout_drc_violations = {layout_block}")
+    lines.append(f"density_violations = {layout_density}")
     electrical = sum(int(corners[corner]["electrical"]) for corner in CORNERS)
     lines.append(f"electrical_violations = {electrical}")
     print("\n".join(lines))

@@ -42,9 +42,9 @@ The figures come from the sign-off runs `make signoff` of 2026-12-25 (`signoff r
 | Reset test | 0 unknown output bits | 0 | | RTL in Icarus |
 | Routed sequencer, setup slack at slow and fast, 5% derate | at least 0 | 197.7 ns, 198.9 ns | | routed layout, OpenROAD |
 | Routed sequencer, hold slack at slow and fast, 5% derate | at least 0 | 0.738 ns, 0.187 ns | | routed layout, OpenROAD |
-| Routed sequencer, routing and DRC violations | 0 | 0 | | routed layout, OpenROAD |
+| Routed sequencer, routing and DRC violations | 0 | 0 (15 chip density rules printed apart) | | routed layout, OpenROAD and KLayout |
 
-The sequencer bench's listed miss is the clock-stop case without the rst_n pulse that the PMU must give after restarting clk: the hold then still counts as fresh. It is kept in the bench and named in tests/cases/sequencer_misses.txt. The routed sequencer has 203 standard cells after the clock tree on a 9,954 um2 core, timed on the kit's one RC corner at the slow and fast Liberty corners. The flow's own LVS step (`make lvs`) fails as installed on this machine and is not run.
+The sequencer bench's listed miss is the clock-stop case without the rst_n pulse that the PMU must give after restarting clk: the hold then still counts as fresh. It is kept in the bench and named in tests/cases/sequencer_misses.txt. The routed sequencer has 203 standard cells after the clock tree on a 9,954 um2 core, timed on the kit's one RC corner at the slow and fast Liberty corners. Its violations are those of the router, its antenna check and the kit's DRC deck (sg13g2_minimal) on the finished layout. That deck (`signoff sim signoff/sample_hold.toml sequencer_flow` of 2026-12-25) also reports 15 density and fill-coverage violations, one for each density rule, since a block without fill meets none of them. They are rules of the whole chip after fill, so they are printed apart (density_violations) and not counted. The flow's own LVS step (`make lvs`) fails as installed on this machine and is not run.
 
 The drawn core, `signoff run signoff/hold_core.toml`: zero DRC errors, an LVS match (52 devices, 5 ports) and SIGNOFF PASS. Its area is 19,388 um2 (133.4 um x 145.3 um). The extracted capacitance from the hold node to the clock lines (`make coupling`) is 0.012 fF to ck, 0.038 fF to ckb, 0.010 fF to clamp_n, and none extracted to sample or to the driver's inner nodes, 0.059 fF in all against the 1.7 fF that would move the hold by the whole pedestal limit.
 
