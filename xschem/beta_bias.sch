@@ -4,143 +4,180 @@ K {}
 V {}
 S {}
 E {}
-T {beta_bias: beta multiplier with rppd degeneration, series switch and pull-ups for sleep, capacitive start-up kick} 100 -500 0 0 0.3 0.3 {}
-T {M4: mirror to the nbias diode;
-L = 2 um as M3} 250 -300 0 0 0.15 0.15 {}
-T {M3: PMOS diode; W/L = 2
-leaves M2 0.4 V of Vds
-at slow_cold} 620 -230 0 0 0.15 0.15 {}
-T {MSW: cuts the M2 leg when disabled;
-short L leaks least} 300 -140 0 0 0.15 0.15 {}
-T {M1: nbias diode, about 2.5 uA;
-W and L set by the buffer mirrors} 60 110 0 0 0.15 0.15 {}
-T {M2: four M1 fingers, K = 4} 620 110 0 0 0.15 0.15 {}
-T {R1: rppd, about 33 kOhm: 2.4 uA in each leg at typical, 1.4 to 3.6 uA over the corners} 620 240 0 0 0.15 0.15 {}
-T {MPU: holds pbias at vdda when disabled} 1020 -370 0 0 0.15 0.15 {}
-T {MST: start-up injector
-from pbias into nbias} 760 -140 0 0 0.15 0.15 {}
-T {C1: about 54 fF, far above the kick node's
-own few fF, so the enable edge or the supply
-ramp lifts kick past threshold} 1020 0 0 0 0.15 0.15 {}
-T {MDET: discharges kick once
-nbias runs; long L for a
-low threshold} 1220 -60 0 0 0.15 0.15 {}
-T {MCLR: holds kick at vss
-while disabled} 1380 -20 0 0 0.15 0.15 {}
+T {beta_bias: weak-inversion PMOS beta multiplier on rppd, cascoded NMOS mirror, nbias diode, static start-up detector, series switches and pulls for sleep} -20 -560 0 0 0.3 0.3 {}
+T {MP3: three units, so M1 carries
+2.4 uA at typical from 0.8 uA legs} 250 -410 0 0 0.15 0.15 {}
+T {MSO: cuts the output leg when disabled;
+L = 1 um, since a PMOS leaks least at long L
+(0.2 nA/um at fast_hot against 4 nA/um at 0.13 um);
+W = 2 um keeps its drop under 0.3 V} 250 -250 0 0 0.15 0.15 {}
+T {M1: nbias diode, 2 um / 2 um
+as the buffer's MB1 copies it} 230 80 0 0 0.15 0.15 {}
 T {MPD: pulls nbias to vss when disabled;
-short L leaks least} 1680 50 0 0 0.15 0.15 {}
-T {MI1P: enable inverter on vdda} 1960 -350 0 0 0.15 0.15 {}
-T {MI2P: second inverter, drives the kick capacitor} 1960 -320 0 0 0.15 0.15 {}
-T {MI1N: off while disabled; minimum size for leakage} 1960 -190 0 0 0.15 0.15 {}
-T {MI2N: weak on purpose (L = 2 um): enabled falls slowly,
-so C1 cannot pull kick far below vss (41 mV)} 1960 -160 0 0 0.15 0.15 {}
-N 100 -400 200 -400 {lab=vdda}
-N 200 -400 600 -400 {lab=vdda}
-N 600 -400 880 -400 {lab=vdda}
-N 880 -400 1620 -400 {lab=vdda}
-N 1620 -400 1820 -400 {lab=vdda}
-N 200 -320 200 -350 {lab=vdda}
-N 200 -350 200 -400 {lab=vdda}
-N 600 -320 600 -350 {lab=vdda}
-N 600 -350 600 -400 {lab=vdda}
-N 240 -320 520 -320 {lab=pbias}
-N 520 -320 560 -320 {lab=pbias}
-N 520 -320 520 -270 {lab=pbias}
-N 520 -270 600 -270 {lab=pbias}
-N 600 -290 600 -270 {lab=pbias}
-N 600 -270 600 -240 {lab=pbias}
-N 600 -240 600 -90 {lab=pbias}
-N 600 -240 880 -240 {lab=pbias}
-N 200 -290 200 -140 {lab=nbias}
-N 200 -140 200 0 {lab=nbias}
-N 200 0 200 30 {lab=nbias}
-N 200 -140 100 -140 {lab=nbias}
-N 200 60 200 90 {lab=vss}
-N 200 90 200 210 {lab=vss}
-N 240 60 280 60 {lab=nbias}
-N 280 60 560 60 {lab=nbias}
-N 280 60 280 0 {lab=nbias}
-N 280 0 200 0 {lab=nbias}
-N 600 -60 480 -60 {lab=vss}
-N 600 -30 600 30 {lab=switched_drain}
-N 640 -60 1000 -60 {lab=enabled}
-N 600 60 720 60 {lab=vss}
-N 600 90 600 150 {lab=resistor_top}
-N 100 210 200 210 {lab=vss}
-N 200 210 600 210 {lab=vss}
-N 880 -320 880 -350 {lab=vdda}
-N 880 -350 880 -400 {lab=vdda}
-N 880 -290 880 -240 {lab=pbias}
-N 920 -320 1000 -320 {lab=enabled}
-N 880 -220 880 -240 {lab=pbias}
-N 880 -190 780 -190 {lab=vss}
-N 880 -160 880 -140 {lab=nbias}
-N 920 -190 1100 -190 {lab=kick}
-N 1000 -320 1000 -280 {lab=enabled}
-N 1000 -280 1000 -60 {lab=enabled}
-N 1100 -260 1100 -280 {lab=enabled}
-N 1100 -200 1100 -190 {lab=kick}
-N 1000 -280 1100 -280 {lab=enabled}
-N 1100 -280 1620 -280 {lab=enabled}
-N 1100 -190 1200 -190 {lab=kick}
-N 1200 -190 1440 -190 {lab=kick}
-N 1200 -150 1200 -190 {lab=kick}
-N 1200 -120 1200 -90 {lab=vss}
-N 1200 -90 1200 -70 {lab=vss}
-N 1160 -120 1120 -120 {lab=nbias}
-N 1440 -150 1440 -190 {lab=kick}
-N 1440 -120 1440 -90 {lab=vss}
-N 1440 -90 1440 -70 {lab=vss}
-N 1620 -320 1620 -350 {lab=vdda}
-N 1620 -350 1620 -400 {lab=vdda}
-N 1620 -290 1620 -280 {lab=enabled}
-N 1620 -280 1620 -190 {lab=enabled}
-N 1620 -160 1620 -130 {lab=vss}
-N 1620 -130 1620 -110 {lab=vss}
-N 1820 -320 1820 -350 {lab=vdda}
-N 1820 -350 1820 -400 {lab=vdda}
-N 1820 -290 1820 -240 {lab=disabled}
-N 1820 -240 1820 -190 {lab=disabled}
-N 1820 -160 1820 -130 {lab=vss}
-N 1820 -130 1820 -110 {lab=vss}
-N 1820 -240 1700 -240 {lab=disabled}
-N 1660 -320 1700 -320 {lab=disabled}
-N 1700 -320 1700 -240 {lab=disabled}
-N 1700 -240 1700 -160 {lab=disabled}
-N 1700 -160 1660 -160 {lab=disabled}
-N 1700 -160 1700 -40 {lab=disabled}
-N 1700 -40 1660 -40 {lab=disabled}
-N 1660 -40 1500 -40 {lab=disabled}
-N 1500 -40 1500 -120 {lab=disabled}
-N 1500 -120 1480 -120 {lab=disabled}
-N 1860 -320 1900 -320 {lab=enable}
-N 1900 -320 1900 -240 {lab=enable}
-N 1900 -240 1900 -160 {lab=enable}
-N 1900 -160 1860 -160 {lab=enable}
-N 1900 -240 2240 -240 {lab=enable}
-N 1660 -40 1660 40 {lab=disabled}
-N 1660 40 1640 40 {lab=disabled}
-N 1600 10 1600 -10 {lab=nbias}
-N 1600 -10 1560 -10 {lab=nbias}
-N 1600 40 1600 70 {lab=vss}
-N 1600 70 1600 90 {lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 220 -320 0 1 {name=M4
-l=2u
-w=4u
+short L leaks least} -20 170 0 0 0.15 0.15 {}
+T {MP1: unit PMOS diode; W/L = 20 holds it
+in weak inversion, and a PMOS keeps
+Vsd above 4 UT at fast_hot} 290 -520 0 0 0.15 0.15 {}
+T {MPU: holds pbias at vdda
+when disabled} 590 -380 0 0 0.15 0.15 {}
+T {MSM: cuts the MP1 leg when disabled, L = 1 um} 290 -180 0 0 0.15 0.15 {}
+T {MN1C: cascode at MN2C's current, so MN1's
+drain sits at nmirror as MN2's does; without it
+the Vds difference gave MP1 up to 31% more current
+than MP2 and a corner spread of 2.3} 250 -60 0 0 0.15 0.15 {}
+T {MN1: mirror of MN2} 490 60 0 0 0.15 0.15 {}
+T {R1: rppd, about 80 kOhm: 0.8 uA a leg at typical,
+UT ln 8 over R, so the leg goes as T/R and
+spreads 1.97x from slow_cold to fast_hot} 790 -420 0 0 0.15 0.15 {}
+T {MP2: eight units, K = 8} 800 -310 0 0 0.15 0.15 {}
+T {MSW: cuts the MP2 leg when disabled, L = 1 um} 800 -200 0 0 0.15 0.15 {}
+T {MN2C, MN2: stacked diodes; ncascode
+sets MN1C's gate} 800 -20 0 0 0.15 0.15 {}
+T {START-UP} 920 -500 0 0 0.2 0.2 {}
+T {MSU: detector load; L = 40 um
+limits it to about 0.15 uA} 990 -390 0 0 0.15 0.15 {}
+T {MDET: 0.15 of M1's W/L, so kick falls
+once nbias carries about 40% of its
+current, and sits near vss when running} 870 -110 0 0 0.15 0.15 {}
+T {MCLR: holds kick at vss
+while disabled} 1110 -140 0 0 0.15 0.15 {}
+T {MST: start device from pbias into nmirror
+while kick is high; off with a negative
+Vgs once kick falls} 1220 -110 0 0 0.15 0.15 {}
+T {MI1P, MI2P: enable inverters on vdda} 1540 -400 0 0 0.15 0.15 {}
+T {MI1N, MI2N: off while enabled and
+disabled in turn; minimum size for leakage} 1540 -140 0 0 0.15 0.15 {}
+N -20 -440 200 -440 {lab=vdda}
+N 200 -440 440 -440 {lab=vdda}
+N 440 -440 560 -440 {lab=vdda}
+N 560 -440 760 -440 {lab=vdda}
+N 760 -440 960 -440 {lab=vdda}
+N 960 -440 1500 -440 {lab=vdda}
+N 1500 -440 1660 -440 {lab=vdda}
+N -20 320 60 320 {lab=vss}
+N 60 320 200 320 {lab=vss}
+N 200 320 440 320 {lab=vss}
+N 440 320 760 320 {lab=vss}
+N 200 -390 200 -440 {lab=vdda}
+N 200 -360 200 -390 {lab=vdda}
+N 200 -330 200 -290 {lab=output_drain}
+N 240 -260 280 -260 {lab=disabled}
+N 200 -260 160 -260 {lab=vdda}
+N 200 -230 200 -140 {lab=nbias}
+N 200 -140 200 40 {lab=nbias}
+N -20 -140 60 -140 {lab=nbias}
+N 60 -140 200 -140 {lab=nbias}
+N 200 40 200 70 {lab=nbias}
+N 200 40 160 40 {lab=nbias}
+N 160 40 160 100 {lab=nbias}
+N 200 100 200 130 {lab=vss}
+N 200 130 200 320 {lab=vss}
+N 60 70 60 -140 {lab=nbias}
+N 20 100 -20 100 {lab=disabled}
+N 60 100 60 130 {lab=vss}
+N 60 130 60 320 {lab=vss}
+N 440 -390 440 -440 {lab=vdda}
+N 440 -360 440 -390 {lab=vdda}
+N 240 -360 400 -360 {lab=pbias}
+N 440 -330 440 -300 {lab=pbias}
+N 440 -300 400 -300 {lab=pbias}
+N 400 -300 400 -360 {lab=pbias}
+N 440 -300 560 -300 {lab=pbias}
+N 560 -300 680 -300 {lab=pbias}
+N 440 -300 440 -250 {lab=pbias}
+N 400 -220 360 -220 {lab=disabled}
+N 440 -220 480 -220 {lab=vdda}
+N 440 -190 440 -130 {lab=mirror_top}
+N 440 -100 400 -100 {lab=vss}
+N 440 -70 440 0 {lab=mirror_low}
+N 440 30 440 60 {lab=vss}
+N 440 60 440 320 {lab=vss}
+N 560 -390 560 -440 {lab=vdda}
+N 560 -360 560 -390 {lab=vdda}
+N 560 -330 560 -300 {lab=pbias}
+N 520 -360 500 -360 {lab=enabled}
+N 760 -410 760 -440 {lab=vdda}
+N 760 -350 760 -310 {lab=resistor_bottom}
+N 760 -280 800 -280 {lab=vdda}
+N 680 -300 680 -280 {lab=pbias}
+N 680 -280 720 -280 {lab=pbias}
+N 760 -250 760 -210 {lab=switched_drain}
+N 720 -180 680 -180 {lab=disabled}
+N 760 -180 800 -180 {lab=vdda}
+N 760 -150 760 -100 {lab=ncascode}
+N 760 -100 760 -70 {lab=ncascode}
+N 480 -100 700 -100 {lab=ncascode}
+N 700 -100 760 -100 {lab=ncascode}
+N 700 -100 700 -40 {lab=ncascode}
+N 700 -40 720 -40 {lab=ncascode}
+N 760 -40 800 -40 {lab=vss}
+N 760 -10 760 30 {lab=nmirror}
+N 760 30 760 70 {lab=nmirror}
+N 480 30 700 30 {lab=nmirror}
+N 700 30 760 30 {lab=nmirror}
+N 700 30 700 100 {lab=nmirror}
+N 700 100 720 100 {lab=nmirror}
+N 760 100 760 130 {lab=vss}
+N 760 130 760 320 {lab=vss}
+N 960 -390 960 -440 {lab=vdda}
+N 960 -360 960 -390 {lab=vdda}
+N 920 -360 880 -360 {lab=disabled}
+N 960 -330 960 -240 {lab=kick}
+N 960 -240 960 -210 {lab=kick}
+N 920 -180 880 -180 {lab=nbias}
+N 960 -180 960 -150 {lab=vss}
+N 960 -150 960 -120 {lab=vss}
+N 960 -240 1080 -240 {lab=kick}
+N 1080 -240 1080 -210 {lab=kick}
+N 1120 -180 1160 -180 {lab=disabled}
+N 1080 -180 1080 -150 {lab=vss}
+N 1080 -150 1080 -120 {lab=vss}
+N 1080 -240 1220 -240 {lab=kick}
+N 1220 -240 1220 -180 {lab=kick}
+N 1220 -180 1260 -180 {lab=kick}
+N 1300 -210 1300 -250 {lab=pbias}
+N 1300 -150 1300 -110 {lab=nmirror}
+N 1300 -180 1340 -180 {lab=vss}
+N 1500 -390 1500 -440 {lab=vdda}
+N 1500 -360 1500 -390 {lab=vdda}
+N 1500 -330 1500 -280 {lab=disabled}
+N 1500 -280 1500 -230 {lab=disabled}
+N 1500 -200 1500 -170 {lab=vss}
+N 1500 -170 1500 -140 {lab=vss}
+N 1380 -280 1420 -280 {lab=enable}
+N 1420 -360 1420 -280 {lab=enable}
+N 1420 -280 1420 -200 {lab=enable}
+N 1420 -360 1460 -360 {lab=enable}
+N 1420 -200 1460 -200 {lab=enable}
+N 1660 -390 1660 -440 {lab=vdda}
+N 1660 -360 1660 -390 {lab=vdda}
+N 1500 -280 1580 -280 {lab=disabled}
+N 1580 -360 1580 -280 {lab=disabled}
+N 1580 -280 1580 -200 {lab=disabled}
+N 1580 -360 1620 -360 {lab=disabled}
+N 1580 -200 1620 -200 {lab=disabled}
+N 1660 -330 1660 -280 {lab=enabled}
+N 1660 -280 1660 -230 {lab=enabled}
+N 1660 -280 1720 -280 {lab=enabled}
+N 1660 -200 1660 -170 {lab=vss}
+N 1660 -170 1660 -140 {lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 220 -360 0 1 {name=MP3
+l=1u
+w=60u
+ng=6
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {sg13g2_pr/sg13_lv_pmos.sym} 220 -260 0 1 {name=MSO
+l=1u
+w=2u
 ng=1
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {sg13g2_pr/sg13_lv_pmos.sym} 580 -320 0 0 {name=M3
-l=2u
-w=4u
-ng=1
-m=1
-model=sg13_lv_pmos
-spiceprefix=X
-}
-C {sg13g2_pr/sg13_lv_nmos.sym} 220 60 0 1 {name=M1
+C {sg13g2_pr/sg13_lv_nmos.sym} 180 100 0 0 {name=M1
 l=2u
 w=2u
 ng=1
@@ -148,128 +185,192 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {sg13g2_pr/sg13_lv_nmos.sym} 620 -60 0 1 {name=MSW
+C {sg13g2_pr/sg13_lv_nmos.sym} 40 100 0 0 {name=MPD
 l=0.13u
+w=0.3u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {sg13g2_pr/sg13_lv_pmos.sym} 420 -360 0 0 {name=MP1
+l=1u
+w=20u
+ng=2
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {sg13g2_pr/sg13_lv_pmos.sym} 420 -220 0 0 {name=MSM
+l=1u
 w=1u
 ng=1
 m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {sg13g2_pr/sg13_lv_nmos.sym} 460 -100 0 1 {name=MN1C
+l=1u
+w=2u
+ng=1
+m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {sg13g2_pr/sg13_lv_nmos.sym} 580 60 0 0 {name=M2
+C {sg13g2_pr/sg13_lv_nmos.sym} 460 30 0 1 {name=MN1
 l=2u
-w=8u
-ng=4
+w=2u
+ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 -320 0 1 {name=MPU
-l=1u
+C {sg13g2_pr/sg13_lv_pmos.sym} 540 -360 0 0 {name=MPU
+l=0.5u
 w=0.3u
 ng=1
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {sg13g2_pr/sg13_lv_nmos.sym} 1620 40 0 1 {name=MPD
-l=0.13u
-w=0.3u
-ng=1
-m=1
-model=sg13_lv_nmos
-spiceprefix=X
-}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1840 -320 0 1 {name=MI1P
-l=1u
-w=0.3u
-ng=1
-m=1
-model=sg13_lv_pmos
-spiceprefix=X
-}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1840 -160 0 1 {name=MI1N
-l=0.13u
-w=0.15u
-ng=1
-m=1
-model=sg13_lv_nmos
-spiceprefix=X
-}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1640 -320 0 1 {name=MI2P
-l=1u
-w=0.3u
-ng=1
-m=1
-model=sg13_lv_pmos
-spiceprefix=X
-}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1640 -160 0 1 {name=MI2N
-l=2u
-w=0.15u
-ng=1
-m=1
-model=sg13_lv_nmos
-spiceprefix=X
-}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 -190 0 1 {name=MST
-l=0.13u
-w=0.3u
-ng=1
-m=1
-model=sg13_lv_nmos
-spiceprefix=X
-}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1180 -120 0 0 {name=MDET
-l=1u
-w=0.5u
-ng=1
-m=1
-model=sg13_lv_nmos
-spiceprefix=X
-}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1460 -120 0 1 {name=MCLR
-l=0.13u
-w=0.15u
-ng=1
-m=1
-model=sg13_lv_nmos
-spiceprefix=X
-}
-C {sg13g2_pr/rppd.sym} 600 180 0 0 {name=R1
+C {sg13g2_pr/rppd.sym} 760 -380 0 0 {name=R1
 w=0.5e-6
-l=65e-6
+l=150e-6
 model=rppd
 body=vss
 spiceprefix=X
 b=0
 m=1
 }
-C {sg13g2_pr/cap_cmim.sym} 1100 -230 0 0 {name=C1
-model=cap_cmim
-w=6e-6
-l=6e-6
+C {sg13g2_pr/sg13_lv_pmos.sym} 740 -280 0 0 {name=MP2
+l=1u
+w=160u
+ng=16
 m=1
+model=sg13_lv_pmos
 spiceprefix=X
 }
-C {devices/ipin.sym} 2240 -240 2 0 {name=p0 lab=enable}
-C {devices/iopin.sym} 100 -140 2 0 {name=p1 lab=nbias}
-C {devices/iopin.sym} 100 -400 2 0 {name=p2 lab=vdda}
-C {devices/iopin.sym} 100 210 2 0 {name=p3 lab=vss}
-C {devices/lab_pin.sym} 480 -60 0 0 {name=l1 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 720 60 2 0 {name=l2 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 780 -190 0 0 {name=l3 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 880 -140 3 0 {name=l4 sig_type=std_logic lab=nbias}
-C {devices/lab_pin.sym} 1200 -70 3 0 {name=l5 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 1120 -120 0 0 {name=l6 sig_type=std_logic lab=nbias}
-C {devices/lab_pin.sym} 1440 -70 3 0 {name=l7 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 1620 -110 3 0 {name=l8 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 1820 -110 3 0 {name=l9 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 1560 -10 0 0 {name=l10 sig_type=std_logic lab=nbias}
-C {devices/lab_pin.sym} 1600 90 3 0 {name=l11 sig_type=std_logic lab=vss}
-C {devices/lab_wire.sym} 720 -240 0 0 {name=l20 sig_type=std_logic lab=pbias}
-C {devices/lab_wire.sym} 600 0 0 1 {name=l21 sig_type=std_logic lab=switched_drain}
-C {devices/lab_wire.sym} 600 120 0 0 {name=l22 sig_type=std_logic lab=resistor_top}
-C {devices/lab_wire.sym} 1340 -190 0 0 {name=l23 sig_type=std_logic lab=kick}
-C {devices/lab_wire.sym} 1380 -280 0 0 {name=l24 sig_type=std_logic lab=enabled}
-C {devices/lab_wire.sym} 1790 -240 0 0 {name=l25 sig_type=std_logic lab=disabled}
+C {sg13g2_pr/sg13_lv_pmos.sym} 740 -180 0 0 {name=MSW
+l=1u
+w=1u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {sg13g2_pr/sg13_lv_nmos.sym} 740 -40 0 0 {name=MN2C
+l=1u
+w=2u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {sg13g2_pr/sg13_lv_nmos.sym} 740 100 0 0 {name=MN2
+l=2u
+w=2u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {sg13g2_pr/sg13_lv_pmos.sym} 940 -360 0 0 {name=MSU
+l=40u
+w=0.15u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {sg13g2_pr/sg13_lv_nmos.sym} 940 -180 0 0 {name=MDET
+l=2u
+w=0.3u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1100 -180 0 1 {name=MCLR
+l=0.13u
+w=0.15u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1280 -180 0 0 {name=MST
+l=0.13u
+w=0.15u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1480 -360 0 0 {name=MI1P
+l=1u
+w=0.3u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1480 -200 0 0 {name=MI1N
+l=0.13u
+w=0.15u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1640 -360 0 0 {name=MI2P
+l=1u
+w=0.3u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1640 -200 0 0 {name=MI2N
+l=0.13u
+w=0.15u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {devices/ipin.sym} 1380 -280 0 0 {name=p0 lab=enable}
+C {devices/iopin.sym} -20 -140 2 0 {name=p1 lab=nbias}
+C {devices/iopin.sym} -20 -440 2 0 {name=p2 lab=vdda}
+C {devices/iopin.sym} -20 320 2 0 {name=p3 lab=vss}
+C {devices/lab_pin.sym} 280 -260 2 0 {name=l1 sig_type=std_logic lab=disabled}
+C {devices/lab_pin.sym} 160 -260 0 0 {name=l2 sig_type=std_logic lab=vdda}
+C {devices/lab_pin.sym} -20 100 0 0 {name=l3 sig_type=std_logic lab=disabled}
+C {devices/lab_pin.sym} 360 -220 0 0 {name=l4 sig_type=std_logic lab=disabled}
+C {devices/lab_pin.sym} 480 -220 2 0 {name=l5 sig_type=std_logic lab=vdda}
+C {devices/lab_pin.sym} 400 -100 0 0 {name=l6 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 500 -360 0 0 {name=l7 sig_type=std_logic lab=enabled}
+C {devices/lab_pin.sym} 800 -280 2 0 {name=l8 sig_type=std_logic lab=vdda}
+C {devices/lab_pin.sym} 680 -180 0 0 {name=l9 sig_type=std_logic lab=disabled}
+C {devices/lab_pin.sym} 800 -180 2 0 {name=l10 sig_type=std_logic lab=vdda}
+C {devices/lab_pin.sym} 800 -40 2 0 {name=l11 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 880 -360 0 0 {name=l12 sig_type=std_logic lab=disabled}
+C {devices/lab_pin.sym} 880 -180 0 0 {name=l13 sig_type=std_logic lab=nbias}
+C {devices/lab_pin.sym} 960 -120 3 0 {name=l14 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1160 -180 2 0 {name=l15 sig_type=std_logic lab=disabled}
+C {devices/lab_pin.sym} 1080 -120 3 0 {name=l16 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1300 -250 1 0 {name=l17 sig_type=std_logic lab=pbias}
+C {devices/lab_pin.sym} 1300 -110 3 0 {name=l18 sig_type=std_logic lab=nmirror}
+C {devices/lab_pin.sym} 1340 -180 2 0 {name=l19 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1500 -140 3 0 {name=l20 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1720 -280 2 0 {name=l21 sig_type=std_logic lab=enabled}
+C {devices/lab_pin.sym} 1660 -140 3 0 {name=l22 sig_type=std_logic lab=vss}
+C {devices/lab_wire.sym} 620 -300 0 0 {name=l30 sig_type=std_logic lab=pbias}
+C {devices/lab_wire.sym} 200 -310 0 1 {name=l31 sig_type=std_logic lab=output_drain}
+C {devices/lab_wire.sym} 440 -160 0 1 {name=l32 sig_type=std_logic lab=mirror_top}
+C {devices/lab_wire.sym} 440 -30 0 1 {name=l33 sig_type=std_logic lab=mirror_low}
+C {devices/lab_wire.sym} 760 -330 0 0 {name=l34 sig_type=std_logic lab=resistor_bottom}
+C {devices/lab_wire.sym} 760 -230 0 0 {name=l35 sig_type=std_logic lab=switched_drain}
+C {devices/lab_wire.sym} 600 -100 0 0 {name=l36 sig_type=std_logic lab=ncascode}
+C {devices/lab_wire.sym} 600 30 0 0 {name=l37 sig_type=std_logic lab=nmirror}
+C {devices/lab_wire.sym} 1020 -240 0 0 {name=l38 sig_type=std_logic lab=kick}
+C {devices/lab_wire.sym} 1540 -280 0 0 {name=l39 sig_type=std_logic lab=disabled}
