@@ -1,4 +1,4 @@
-CELLS := hold_switch phase_driver hold_capacitor buffer_amplifier beta_bias
+CELLS := hold_switch phase_driver hold_capacitor buffer_amplifier beta_bias trim_dac level_shifter
 NETLISTS := $(CELLS:%=build/netlists/%.spice)
 XSCHEM := xschem -n -s -q -x --rcfile xschemrc --tcl 'set undo_type memory; set top_is_subckt 1'
 
@@ -110,7 +110,7 @@ review: all
 # Every transistor bench at the corners that the specification's ranges allow beyond the four
 # sign-off corners, one run a target, so make -j spreads them. The corner table lives in
 # benches/crossings.toml.
-CROSSINGS := slow_hot fast_cold slow_passives_fast fast_passives_slow logic_low
+CROSSINGS := slow_hot fast_cold slow_passives_fast fast_passives_slow logic_low fast_hot_logic_low
 CROSSING_BENCHES := wake refresh pedestal droop supply loop startup stale_wake
 CROSSING_RUNS := $(foreach corner,$(CROSSINGS),$(CROSSING_BENCHES:%=build/crossings/%-$(corner).txt))
 

@@ -3,7 +3,11 @@ Craholt hold pedestal of the hold core alone at the second refresh
 .include $ROOT/spice/output_buffer.spice
 .include $ROOT/build/netlists/buffer_amplifier.spice
 .include $ROOT/build/netlists/beta_bias.spice
+.include $ROOT/build/netlists/trim_dac.spice
+.include $ROOT/build/netlists/level_shifter.spice
+.include $ROOT/benches/trim_word.inc
 .param vin = 0.3
+.param trim_code = 256
 .csparam input_level = {vin}
 .param window = 1.75u
 .param first_refresh = 4u
@@ -33,7 +37,8 @@ vhalf half 0 {vdd/2}
 * CORE AND ITS NEXT STAGE
 * The awake output buffer loads the hold through both edges, as in the macro.
 xcore vin hold sample vdda 0 hold_core
-xbuffer hold vout nbias enable vdda 0 output_buffer
+xbuffer hold vout nbias enable trim[8] trim[7] trim[6] trim[5] trim[4] trim[3] trim[2] trim[1] trim[0]
++ vddd vdda 0 output_buffer
 xbias enable nbias vdda 0 beta_bias
 cload vout 0 10p
 

@@ -1,7 +1,9 @@
 Craholt sampled noise at the hold node, estimate from .noise
 
 .include $ROOT/spice/sample_hold.spice
+.include $ROOT/benches/trim_word.inc
 .param vin = 0.3
+.param trim_code = 256
 
 * SUPPLIES
 vdda vdda 0 {vdd}
@@ -18,7 +20,8 @@ vsample_in sample_in 0 {vddd}
 xsample_driver sample sample_in vddd 0 sg13g2_buf_2
 
 * MACRO AND LOAD
-xdut vin vout sample enable vdda 0 sample_hold
+xdut vin vout sample enable trim[8] trim[7] trim[6] trim[5] trim[4] trim[3] trim[2] trim[1] trim[0]
++ vddd vdda 0 sample_hold
 cload vout 0 10p
 
 * At slow_cold the DC search fails from a cold start once the buffer has its start timer.

@@ -16,7 +16,7 @@ xenable_driver enable vddd vddd 0 sg13g2_buf_2
 * BIAS, AMPLIFIER AND LOAD
 xbias enable nbias vdda 0 beta_bias
 xwire_nbias nbias 0 cparasitic c=4f
-xamplifier hold feedback vout nbias enable vdda 0 buffer_amplifier
+xamplifier hold feedback vout nbias enable vout vout vdda 0 buffer_amplifier
 xwire_feedback vout 0 cparasitic c=4f
 cload vout 0 10p
 
@@ -26,15 +26,17 @@ lbreak vout feedback 1G
 cinject feedback stimulus 1
 vstimulus stimulus 0 dc 0 ac 1
 
-* Since the buffer gained its start timer, the DC search fails at the cold and slow_hot corners,
-* and the transient fallback opens the loop at the 1 GH inductor. The search converges at every
-* corner when it starts from the running bias and output, past the start phase, with a 1e15 Ohm
-* shunt on every node (1 fA at 1 V).
-.nodeset v(nbias)=0.4 v(xamplifier.pbias)={vdd-0.5} v(xamplifier.started)={vdd} v(xamplifier.hold_low)=0
-+ v(vout)={vin} v(xamplifier.first)=0.35
+* The DC search starts from the running bias and output, past the start phase, with a
+* 1e15 Ohm shunt on every node (1 fA at 1 V). A search that still fails falls back to a
+* transient in which the 1 GH inductor holds the loop open, so the bench checks that the
+* output follows the input before it measures.
+.nodeset v(xamplifier.pbias)={vdd-0.5} v(xamplifier.started)={vdd} v(xamplifier.hold_low)=0 v(vout)={vin}
++ v(xamplifier.first)={vdd-0.57} v(xamplifier.mirror)={vdd-0.57} v(xamplifier.fold_a)=0.3 v(xamplifier.fold_b)=0.3
++ v(xamplifier.tail)={vin+0.45} v(xamplifier.mirror_top)={vdd-0.33} v(xamplifier.first_top)={vdd-0.33} v(xamplifier.bias_low)=0
++ v(nbias)=0.4
 .options reltol=1e-5 vntol=1e-8 abstol=1e-14 rshunt=1e15
 .control
-save v(vout) v(feedback) v(nbias) v(vdda) v(xamplifier.hold_low)
+save v(vout) v(feedback) v(hold) v(nbias) v(vdda) v(xamplifier.hold_low)
 op
 if v(nbias) le 0.15
   echo "bias did not start: nbias = $&v(nbias)"
@@ -42,6 +44,11 @@ if v(nbias) le 0.15
 end
 if v(xamplifier.hold_low) gt 0.5 * v(vdda)
   echo "buffer still in its start state: hold_low = $&v(xamplifier.hold_low)"
+  quit 1
+end
+let following = abs(v(vout) - v(hold))
+if following gt 10m
+  echo "output does not follow the input: vout = $&v(vout), feedback = $&v(feedback)"
   quit 1
 end
 

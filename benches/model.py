@@ -5,12 +5,14 @@ import subprocess
 import sys
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-CELLS = ("hold_core", "buffer_amplifier", "beta_bias")
+CELLS = ("hold_core", "buffer_amplifier", "beta_bias", "trim_dac", "level_shifter")
 STDCELL = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 MODEL = "rtl/sample_hold_model.sv"
 SEQUENCER = "rtl/sequencer.sv"
 TOP = "benches/model_wake.sv"
 DEFAULT_VIN = 0.3
+# The transistors and the model run at a code off the middle, so the agreement covers the trim.
+CHECK_CODE = 352
 
 # deck, figures it must print
 REFRESH = ("model_refresh", ("refresh_tau_ns", "refresh_residual_uv", "pedestal_mv",
@@ -18,6 +20,7 @@ REFRESH = ("model_refresh", ("refresh_tau_ns", "refresh_residual_uv", "pedestal_
 SLEEP = ("model_sleep", ("droop_mv_per_ms", "sleep_step_mv", "held_offset_uv"))
 ENABLE = ("model_enable", ("wake_step_mv", "awake_droop_mv_per_ms", "buffer_error_mv",
                            "start_us", "start_level_mv", "slew_v_per_us", "settle_tau_ns"))
+TRIM = ("model_trim", ("trim_step_mv",))
 TRANSISTOR = ("model_transistor", ("transistor_offset_uv",))
 
 # signal, levels it takes after reset in the wake stimulus, deck parameters of those edges
@@ -43,7 +46,10 @@ PARAMETERS = (
     ("START_LEVEL_MV", "start_level_mv"),
     ("SLEW_V_PER_US", "slew_v_per_us"),
     ("SETTLE_TAU_NS", "settle_tau_ns"),
+    ("TRIM_STEP_MV", "trim_step_mv"),
 )
+# Model parameters that belong to a part or to the simulation, not to a corner
+UNMEASURED = {"STEP_NS", "UNTRIMMED_OFFSET_MV"}
 
 SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9,
          "p": 1e-12, "f": 1e-15}
@@ -211,13 +217,14 @@ def run_model(directory, vin, figures):
     with open(os.path.join(ROOT, MODEL)) as handle:
         declared = model_parameters(handle.read())
     values = {name: figures[figure] for name, figure in PARAMETERS}
-    # Every model parameter but the step comes from this run, so none keeps its default.
-    unset = sorted(set(declared) - set(values) - {"STEP_NS"})
+    # Every corner parameter comes from this run, so none keeps its default.
+    unset = sorted(set(declared) - set(values) - UNMEASURED)
     unknown = sorted(set(values) - set(declared))
     if unset or unknown:
         raise BenchError(f"model parameters unset: {unset}, not in the model: {unknown}")
     values["VIN"] = vin
-    command = ["iverilog", "-g2012", "-s", "model_wake", "-o", "model_wake.vvp"]
+    command = ["iverilog", "-g2012", "-s", "model_wake", "-o", "model_wake.vvp",
+               f"-Pmodel_wake.TRIM_CODE={CHECK_CODE}"]
     command += [f"-Pmodel_wake.{name}={value:.9g}" for name, value in values.items()]
     command += [os.path.join(ROOT, path) for path in (TOP, MODEL, SEQUENCER)]
     run(command, directory, "model_compile.log")
@@ -262,12 +269,14 @@ def main():
             "vin": vin, "feedthrough_mv_per_v": figures["feedthrough_mv_per_v"]}))
         held_level = vin + figures["held_offset_uv"] * 1e-6
         figures.update(block(directory, ENABLE, includes, {"vin": vin, "held_level": held_level}))
+        figures.update(block(directory, TRIM, includes, {"vin": vin}))
 
         model_figures, edges = run_model(directory, vin, figures)
         figures.update(model_figures)
 
         # The transistors get the very edges that the sequencer gave the model.
-        figures.update(block(directory, TRANSISTOR, includes, {"vin": vin, **edges}))
+        figures.update(block(directory, TRANSISTOR, includes,
+                             {"vin": vin, "trim_code": CHECK_CODE, **edges}))
         result = agreement(vin, figures)
     except (BenchError, OSError) as error:
         print(f"model: {error}", file=sys.stderr)

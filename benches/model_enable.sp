@@ -1,7 +1,9 @@
 Craholt wake of the output buffer from sleep with the hold charged
 
 .include $ROOT/spice/sample_hold.spice
+.include $ROOT/benches/trim_word.inc
 .param vin = 0.3
+.param trim_code = 256
 .param held_level = 0.3
 .param enable_time = 1u
 
@@ -22,7 +24,8 @@ vhalf half 0 {vddd/2}
 vanalog_half analog_half 0 {vdd/2}
 
 * MACRO AND LOAD
-xdut vin vout sample enable vdda 0 sample_hold
+xdut vin vout sample enable trim[8] trim[7] trim[6] trim[5] trim[4] trim[3] trim[2] trim[1] trim[0]
++ vddd vdda 0 sample_hold
 cload vout 0 10p
 
 * The hold starts at the level that the wake bench holds after its 100 us asleep.

@@ -1,7 +1,9 @@
 Craholt refresh time constant and pedestal of the hold core
 
 .include $ROOT/spice/output_buffer.spice
+.include $ROOT/benches/trim_word.inc
 .param vin = 0.3
+.param trim_code = 256
 .csparam input_level = {vin}
 .param window = 1.75u
 .param first_refresh = 4u
@@ -34,7 +36,8 @@ vanalog_half analog_half 0 {vdd/2}
 
 * CORE AND ITS NEXT STAGE
 xcore vin hold sample vdda 0 hold_core
-xbuffer hold vout nbias enable vdda 0 output_buffer
+xbuffer hold vout nbias enable trim[8] trim[7] trim[6] trim[5] trim[4] trim[3] trim[2] trim[1] trim[0]
++ vddd vdda 0 output_buffer
 xbias enable nbias vdda 0 beta_bias
 cload vout 0 10p
 

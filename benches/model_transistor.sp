@@ -2,7 +2,9 @@ Craholt wake after a 100 us hold, sequencer edges replayed
 
 .include $ROOT/spice/sample_hold.spice
 .include $ROOT/benches/pmu_reference.inc
+.include $ROOT/benches/trim_word.inc
 .param vin = 0.3
+.param trim_code = 256
 .csparam input_level = {vin}
 
 * SEQUENCER EDGES
@@ -28,7 +30,8 @@ xsample_output sample sample_q vddd 0 sg13g2_buf_2
 xreference_output reference_request reference_request_q vddd 0 sg13g2_buf_2
 
 * MACRO AND LOAD
-xdut vin vout sample enable vdda 0 sample_hold
+xdut vin vout sample enable trim[8] trim[7] trim[6] trim[5] trim[4] trim[3] trim[2] trim[1] trim[0]
++ vddd vdda 0 sample_hold
 cload vout 0 10p
 
 * The hold node starts empty; a floating hold can fail the operating point at these tolerances.

@@ -3,6 +3,7 @@
 
 module model_wake #(
     parameter real VIN = 0.3,
+    parameter int TRIM_CODE = 256,
     // model figures, every one set by the model bench
     parameter real REFRESH_TAU_NS = 1.0,
     parameter real PEDESTAL_MV = 0.0,
@@ -16,7 +17,8 @@ module model_wake #(
     parameter real START_US = 0.0,
     parameter real START_LEVEL_MV = 0.0,
     parameter real SLEW_V_PER_US = 1.0,
-    parameter real SETTLE_TAU_NS = 1.0
+    parameter real SETTLE_TAU_NS = 1.0,
+    parameter real TRIM_STEP_MV = 0.0
 );
 
   localparam real RESET_RELEASE_NS = 2100.5;
@@ -58,12 +60,14 @@ module model_wake #(
       .START_US(START_US),
       .START_LEVEL_MV(START_LEVEL_MV),
       .SLEW_V_PER_US(SLEW_V_PER_US),
-      .SETTLE_TAU_NS(SETTLE_TAU_NS)
+      .SETTLE_TAU_NS(SETTLE_TAU_NS),
+      .TRIM_STEP_MV(TRIM_STEP_MV)
   ) dut (
       .vin(reference),
       .vout(vout),
       .sample(sample),
-      .enable(enable)
+      .enable(enable),
+      .trim(9'(TRIM_CODE))
   );
 
   // CLOCK, 4 MHz, rising edges at mid-supply 0.5 ns into each period

@@ -1,7 +1,9 @@
 Craholt hold pedestal at the second refresh
 
 .include $ROOT/spice/sample_hold.spice
+.include $ROOT/benches/trim_word.inc
 .param vin = 0.3
+.param trim_code = 256
 .csparam input_level = {vin}
 .param window = 1.75u
 .param first_refresh = 4u
@@ -30,7 +32,8 @@ vlow low 0 {0.1*vdd}
 vhalf half 0 {vdd/2}
 
 * MACRO AND LOAD
-xdut vin vout sample enable vdda 0 sample_hold
+xdut vin vout sample enable trim[8] trim[7] trim[6] trim[5] trim[4] trim[3] trim[2] trim[1] trim[0]
++ vddd vdda 0 sample_hold
 cload vout 0 10p
 
 * The hold starts empty, so only a refresh brings it to the input. A floating hold node

@@ -1,7 +1,9 @@
 Craholt refresh from an empty hold node
 
 .include $ROOT/spice/sample_hold.spice
+.include $ROOT/benches/trim_word.inc
 .param vin = 0.3
+.param trim_code = 256
 .param window = 1.75u
 .param sample_start = 12u
 
@@ -24,7 +26,8 @@ xsample_driver sample sample_in vddd 0 sg13g2_buf_2
 vhalf half 0 {vddd/2}
 
 * MACRO AND LOAD
-xdut vin vout sample enable vdda 0 sample_hold
+xdut vin vout sample enable trim[8] trim[7] trim[6] trim[5] trim[4] trim[3] trim[2] trim[1] trim[0]
++ vddd vdda 0 sample_hold
 cload vout 0 10p
 
 * The hold node starts empty while the bias and buffer wake.

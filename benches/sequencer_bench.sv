@@ -31,7 +31,8 @@ module sequencer_bench;
       .vin(reference),
       .vout(vout),
       .sample(sample),
-      .enable(enable)
+      .enable(enable),
+      .trim(9'd256)
   );
 
   always #(CLOCK_NS / 2) clk = clock_running ? ~clk : 1'b0;

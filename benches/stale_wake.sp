@@ -2,8 +2,10 @@ Craholt wake held high through reset, sequencer acting
 
 .include $ROOT/spice/sample_hold.spice
 .include $ROOT/benches/pmu.inc
+.include $ROOT/benches/trim_word.inc
 .model sequencer_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/sequencer.vvp"]
 .param vin = 0.3
+.param trim_code = 256
 .csparam input_level = {vin}
 
 * CONTROLS
@@ -12,7 +14,8 @@ vreset rst_n 0 pwl(0 0 2.1u 0 2.101u {vddd})
 vwake wake 0 {vddd}
 
 * MACRO AND LOAD
-xdut vin vout sample enable vdda 0 sample_hold
+xdut vin vout sample enable trim[8] trim[7] trim[6] trim[5] trim[4] trim[3] trim[2] trim[1] trim[0]
++ vddd vdda 0 sample_hold
 cload vout 0 10p
 
 * The hold node starts empty.

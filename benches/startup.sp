@@ -1,7 +1,9 @@
 Craholt bias start-up from enable and from supply ramps
 
 .include $ROOT/spice/output_buffer.spice
+.include $ROOT/benches/trim_word.inc
 .param vin = 0.3
+.param trim_code = 256
 .param ramp_time = 10u
 .param enable_run = 1
 
@@ -22,7 +24,8 @@ venable_in enable_in 0 pwl(0 0 2u 0 2.0002u {vddd * enable_run} 12u {vddd * enab
 xenable_driver enable enable_in vddd 0 sg13g2_buf_2
 vsense_enable vdda vdda_enable 0
 xbias_enable enable nbias_enable vdda_enable 0 beta_bias
-xbuffer_enable inp out_enable nbias_enable enable vdda 0 output_buffer
+xbuffer_enable inp out_enable nbias_enable enable trim[8] trim[7] trim[6] trim[5] trim[4] trim[3] trim[2] trim[1] trim[0]
++ vddd vdda 0 output_buffer
 cload_enable out_enable 0 10p
 xwire_enable enable 0 cparasitic c=8f
 xwire_nbias_enable nbias_enable 0 cparasitic c=4f
@@ -32,7 +35,9 @@ xwire_nbias_enable nbias_enable 0 cparasitic c=4f
 xramp_driver enable_ramp vddd_ramp vddd_ramp 0 sg13g2_buf_2
 vsense_ramp vdda_ramp vdda_ramp_bias 0
 xbias_ramp enable_ramp nbias_ramp vdda_ramp_bias 0 beta_bias
-xbuffer_ramp inp out_ramp nbias_ramp enable_ramp vdda_ramp 0 output_buffer
+* The PMU's trim register ramps with the logic supply and reads 0 after power-up.
+xbuffer_ramp inp out_ramp nbias_ramp enable_ramp 0 0 0 0 0 0 0 0 0
++ vddd_ramp vdda_ramp 0 output_buffer
 cload_ramp out_ramp 0 10p
 xwire_ramp enable_ramp 0 cparasitic c=8f
 xwire_nbias_ramp nbias_ramp 0 cparasitic c=4f
@@ -42,7 +47,8 @@ xwire_nbias_ramp nbias_ramp 0 cparasitic c=4f
 xkicked_driver enable_kicked vddd vddd 0 sg13g2_buf_2
 vsense_kicked vdda vdda_kicked 0
 xbias_kicked enable_kicked nbias_kicked vdda_kicked 0 beta_bias
-xbuffer_kicked inp out_kicked nbias_kicked enable_kicked vdda 0 output_buffer
+xbuffer_kicked inp out_kicked nbias_kicked enable_kicked trim[8] trim[7] trim[6] trim[5] trim[4] trim[3] trim[2] trim[1] trim[0]
++ vddd vdda 0 output_buffer
 cload_kicked out_kicked 0 10p
 xwire_kicked enable_kicked 0 cparasitic c=8f
 xwire_nbias_kicked nbias_kicked 0 cparasitic c=4f

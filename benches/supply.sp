@@ -1,7 +1,10 @@
 Craholt analog supply current, awake and asleep
 
 .include $ROOT/spice/sample_hold.spice
+.include $ROOT/benches/trim_word.inc
 .param vin = 0.3
+* Every trim bit high at vddd is the level shifters' worst case.
+.param trim_code = 511
 .csparam input_level = {vin}
 
 * SUPPLIES
@@ -20,7 +23,8 @@ vsample_in sample_in 0 pwl(0 0 10u 0 10.0002u {vddd} 11.75u {vddd} 11.7502u 0)
 xsample_driver sample sample_in vddd 0 sg13g2_buf_2
 
 * MACRO AND LOAD
-xdut vin vout sample enable vdda 0 sample_hold
+xdut vin vout sample enable trim[8] trim[7] trim[6] trim[5] trim[4] trim[3] trim[2] trim[1] trim[0]
++ vddd vdda 0 sample_hold
 cload vout 0 10p
 
 .options reltol=1e-4 method=gear
@@ -34,10 +38,11 @@ meas tran asleep_output find v(vout) at=150u
 meas tran asleep_hold find v(xdut.hold) at=150u
 
 * A current counts only in the state it belongs to: awake with the output following
-* the sampled input, asleep with the output at vss and the sample still held.
+* the sampled input, asleep with the output at vss and the sample still held. The trim word
+* moves the awake output by up to 20 mV.
 let awake_error = abs(awake_output - input_level)
 let hold_error = abs(asleep_hold - input_level)
-if awake_error lt 1m
+if awake_error lt 20m
   let active_ua = -active_current * 1e6
   echo "active_ua = $&active_ua"
 end

@@ -2,8 +2,10 @@ Craholt wake after a 100 us hold, sequencer acting
 
 .include $ROOT/spice/sample_hold.spice
 .include $ROOT/benches/pmu.inc
+.include $ROOT/benches/trim_word.inc
 .model sequencer_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/sequencer.vvp"]
 .param vin = 0.3
+.param trim_code = 256
 .param wake_time = 112u
 .csparam input_level = {vin}
 .csparam logic_half = {vddd/2}
@@ -15,7 +17,8 @@ vreset rst_n 0 pwl(0 0 2.1u 0 2.101u {vddd})
 vwake wake 0 pwl(0 0 {wake_time} 0 {wake_time+1n} {vddd})
 
 * MACRO AND LOAD
-xdut vin vout sample enable vdda 0 sample_hold
+xdut vin vout sample enable trim[8] trim[7] trim[6] trim[5] trim[4] trim[3] trim[2] trim[1] trim[0]
++ vddd vdda 0 sample_hold
 cload vout 0 10p
 
 * The hold node starts empty; a floating hold can fail the operating point at these tolerances.

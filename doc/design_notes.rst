@@ -21,12 +21,36 @@ Output buffer
 - After the start timer went in, the loop bench's operating point failed at fast_cold, slow_hot and slow_passives_fast. ngspice then fell back to a transient operating point, in which the 1 GH loop-break inductor keeps the loop open, and the loop gain read -94 to -145 dB. The bench now starts the DC search from the running bias and output with the timer run out (.nodeset), adds a 1e15 Ohm shunt on every node, and refuses to measure while the buffer is still in its start state. The DC search then converges at all nine corners.
 - In an ngspice control block, ``let x = a > b`` redirects the output to a file named after b. The benches use ``gt``.
 
+- Over 30 mismatch samples at typical and vin 0.3 V, the output minus the input after wake had a sigma of 5.24 mV (``make wake-mismatch``), while the offset bench gave 3.68 mV. The gap is the draw, not the circuit. ngspice draws each device's mismatch in netlist order, and the wake deck places the hold core and the sequencer's kit cells ahead of the buffer, so its 30 samples give the buffer other devices' values than the offset bench's 30. The wake deck held at DC, awake and tracking (benches/wake_held.sp, same netlist and seeds), gives the buffer's vout - hold of each sample within 0.2 uV of the wake transient's (9.9754 and -2.7730 mV in samples 1 and 2, against a hold error of -0.045 to -0.051 mV), and a sigma of 5.24 mV over the same 30 samples. Over 300 samples the two decks agree: 4.28 mV (wake deck held at DC) and 4.26 mV (offset bench), from -14.8 to +12.0 mV. A sigma from 30 samples is uncertain by about 13%, so both 30-sample figures lie within two of those of 4.27 mV. These runs are of the buffer before the trim.
+- The offset bench's operating point failed in 1 of 300 samples at typical (sample 101, no .nodeset) and fell back to a transient one that did not converge. The bench then printed nothing, so the row was left unmeasured rather than wrong.
+
 Bias
 ----
 
 - The first cut leaked 3 nA at typical and 83 nA at fast_hot while disabled, through the K = 4 leg and the pbias pull-up. In this kit an NMOS at L = 0.5 to 2 um leaks about ten times more off current per um than at L = 0.13 um. A short series switch in the K = 4 leg and short disable devices give 0.36 nA at typical and 6 nA at fast_hot.
 - Without its start-up capacitor the core stays at about 20 pA at slow_cold, and at typical it starts on leakage alone after 2 us. A bench that took the settled current from its own tail would pass both cases, so the startup bench compares every final current with a copy forced into its operating state and prints no start-up figure when they differ by more than 10%.
-- The start-up capacitor pulls its node below vss when enable falls. The inverter that drives it has a weak pull-down (L = 2 um), which limits the undershoot to 41 mV.
+- The first start-up was a capacitive kick from the enable edge. Its capacitor pulled the kick node below vss when enable fell, which a weak pull-down in its driver limited to 41 mV. With enable high on a slow supply ramp the kick did not fire at fast_hot, and the bias started on leakage. It is replaced by a static detector, below.
+- The strong-inversion NMOS core spread 2.47 times from slow_cold to fast_hot (1.44 to 3.55 uA a leg), because its current goes as 1/(mu R^2). The output stage runs at a multiple of this current, so the macro drew 61.6 uA at fast_hot. A weak-inversion core carries n UT ln K / R. Three cores were tried in DC runs of the core alone at typical, slow_cold and fast_hot:
+
+  - an NMOS pair at W/L = 100: the diode's Vgs fell to 18 mV at fast_hot and left it in triode. At W/L of 10 or less the core stays in moderate inversion and spreads 2.15 to 2.3 times;
+  - a PMOS pair on a plain NMOS mirror: the mirror's drain voltages differ, and DIBL gave the diode leg 17 to 31% more current than the K leg, a spread of 2.24 to 2.31;
+  - a PMOS pair (K = 8, Vsg at least 0.23 V at fast_hot) on a mirror of stacked diodes that sets both mirror drains alike: the legs match within 1.3% and the spread is 1.94 to 1.97.
+
+  The last is the design. Its current is mirrored into an nbias diode equal to the earlier one (2 um / 2 um), so the buffer sees the same nbias. On the schematic the nbias current is 1.62 uA at slow_cold, 2.37 uA at typical and 3.21 uA at fast_hot (startup bench), a ratio of 1.97, and the bias draws 4.06 uA at typical against 4.76 uA before.
+- With 0.13 um PMOS switches and no switch in the diode leg, the disabled bias drew 15.2 nA at fast_hot. There a PMOS at L = 0.13 um leaks 4.3 nA/um against 0.11 to 0.33 nA/um at L = 0.5 to 2 um, unlike the NMOS, and the unswitched long-channel NMOS stack leaked 9.6 nA. Every leg now has a PMOS switch at L = 1 um, and the disabled current is 2.1 nA at fast_hot (startup bench).
+- The detector's pull-up first drew 0.58 uA at typical and 0.71 uA at fast_hot at L = 10 um. At L = 40 um it draws 0.14 and 0.18 uA.
+- The first slow-ramp runs also simulated the enabled copy, and the 1 ms run at slow_cold stopped with "timestep too small" at 3.3 us. The ramp runs now leave that copy disabled.
+- A device vector saved before ``reset`` comes back with a single point, so the start device's current read 4e-16 A. The saves are repeated after each ``reset``.
+- On the 10 ms ramp a 2 us averaging window held no time point at a 5 us step, and the measure failed. The slow ramps run 100 us past the ramp and average from 50 to 95 us after it.
+
+Trim
+----
+
+- The first DAC sizing (146.8 Ohm a step) took the divider current as constant. The code's segments also change the divider's total, which scales the step by the share of the resistance above trim_p (0.75), so the range was -11.9 to +11.3 mV at the output (trim bench, typical, nominal). Segments of 235 Ohm a step give -19.3 to +17.8 mV with a 0.073 mV step.
+- The switches that bypass the segments set the step at the mid code (255 to 256), where every segment changes state. In a run of the DAC alone over all 512 codes at typical, 10 um switches gave a step of 0.894 nominal steps there, because the code moves the switch sources by up to 50 mV and their on-resistance follows. At 40 um the gate tunnelling current of the on-switches (gate at vdda, channel near 0.27 V) enters the divider at code-dependent points, and the step was 1.091. At 20 um it is 0.998.
+- At reltol 1e-6 and vntol 1e-10 the operating point at code 50 left trim_n 0.36 mV high, and a second operating point from it repeated it, although trim_n's divider has no code input. At reltol 1e-5, vntol 1e-8 and a 1e15 Ohm shunt on every node all 512 codes solve cleanly, and the trim bench fails any solution in which trim_n's share of the rail moves by more than 5e-5.
+- ngspice's ``reset`` returns the temperature to the deck's, so the trim bench sets ``option temp`` after each reset and checks the temperature and supply of every solution. ``.csparam`` vectors follow ``alterparam``, so the corner's supplies are copied before the first one. Vectors made with ``let`` are lost when ``op`` makes a new plot, so the bench keeps its state in the ``const`` plot.
+- With the bias's inner nets left to the DC search, dynamic gmin and source stepping failed in 27 to 34 of the 35 operating points of a mismatch sample, and ngspice fell back to a transient operating point. The bench's checks caught the wrong states, and 1 sample in 30 at typical and 3 at slow_cold ended without figures.
 
 Hold core
 ---------

@@ -2,6 +2,8 @@
 `timescale 1ns / 1ps
 
 module sample_hold_model #(
+    parameter int TRIM_BITS = 9,
+    parameter int TRIM_MIDDLE = 256,                  // code of no correction
     // Defaults: typical at vin 0.3 V, from the model bench of 2026-12-25 (extracted hold
     // core, buffer and bias on the schematic).
     parameter real STEP_NS = 1.0,                     // update interval
@@ -17,12 +19,16 @@ module sample_hold_model #(
     parameter real START_US = 0.949,                  // start timer after enable
     parameter real START_LEVEL_MV = 66.85,            // vout while the start timer runs
     parameter real SLEW_V_PER_US = 1.122,             // steepest rise
-    parameter real SETTLE_TAU_NS = 66.97              // last approach
+    parameter real SETTLE_TAU_NS = 66.97,             // last approach
+    parameter real TRIM_STEP_MV = 0.0625,             // output per code
+    // A part's own offset before trim; zero for the nominal part that the figures describe.
+    parameter real UNTRIMMED_OFFSET_MV = 0.0
 ) (
     input  real  vin,
     output real  vout,
     input  logic sample,
-    input  logic enable
+    input  logic enable,
+    input  logic [TRIM_BITS-1:0] trim
 );
 
   real hold = 0.0;
@@ -65,7 +71,8 @@ module sample_hold_model #(
       vout = 0.0;
     end else begin
       if ($realtime - enabled_at < START_US * 1e3) target = START_LEVEL_MV * 1e-3;
-      else target = hold + BUFFER_ERROR_MV * 1e-3;
+      else target = hold + (BUFFER_ERROR_MV + UNTRIMMED_OFFSET_MV
+                            + TRIM_STEP_MV * (int'(trim) - TRIM_MIDDLE)) * 1e-3;
       change = (target - vout) * (1.0 - $exp(-STEP_NS / SETTLE_TAU_NS));
       limit = SLEW_V_PER_US * STEP_NS * 1e-3;
       if (change > limit) change = limit;

@@ -1,9 +1,11 @@
 .include hold_core.spice
 .include output_buffer.spice
 
-.subckt sample_hold vin vout sample enable vdda vss
+.subckt sample_hold vin vout sample enable trim[8] trim[7] trim[6] trim[5] trim[4] trim[3]
++ trim[2] trim[1] trim[0] vddd vdda vss
 xcore vin hold sample vdda vss hold_core
-xbuffer hold vout nbias enable vdda vss output_buffer
+xbuffer hold vout nbias enable trim[8] trim[7] trim[6] trim[5] trim[4] trim[3] trim[2] trim[1]
++ trim[0] vddd vdda vss output_buffer
 xbias enable nbias vdda vss beta_bias
 
 * WIRE LOADS

@@ -135,7 +135,7 @@ def transistor_deck():
 def model_parameters_all_set():
     with open(os.path.join(ROOT, model.MODEL)) as handle:
         declared = set(model.model_parameters(handle.read()))
-    assert declared == {name for name, _ in model.PARAMETERS} | {"STEP_NS"}, declared
+    assert declared == {name for name, _ in model.PARAMETERS} | model.UNMEASURED, declared
 
 
 TESTS = [enable_log, failed_measure_fails, garbled_figure_fails, missing_figure_fails,
