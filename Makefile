@@ -129,10 +129,10 @@ build/crossings/%.txt: build/crossings/config.toml | all
 
 # WAKE OVER MISMATCH
 # The buffer's offset sets the output accuracy, so the wake error is run over 30 mismatch
-# samples at typical.
+# samples at typical, each part untrimmed and then trimmed by its own search.
 wake-mismatch: all
 	@mkdir -p build/wake_mismatch
-	signoff sim $(CONFIG) wake --corner typical --samples 30 --at vin=0.3 --out build/wake_mismatch/runs -j $(JOBS) > build/wake_mismatch/summary.txt; \
+	signoff sim $(CONFIG) wake_trim --corner typical --samples 30 --at vin=0.3 --out build/wake_mismatch/runs -j $(JOBS) > build/wake_mismatch/summary.txt; \
 	  status=$$?; cat build/wake_mismatch/summary.txt; exit $$status
 
 # FLOW
