@@ -30,6 +30,9 @@ cload vout 0 10p
 + v(xdut.xbuffer.xamplifier.hold_low)=0 v(vout)={vin} v(xdut.xbuffer.xamplifier.first)=0.35
 
 .control
+* The operating point of the sleeping macro has nodes held only by leakage, on which the DC
+* search fails at -40 C. Its fallback then ramps the supplies over 10 us, as at power-up.
+optran 1 0 0 20n 30u 10u
 op
 let hold_error_mv = (v(xdut.hold) - v(reference)) * 1e3
 let output_error_mv = (v(vout) - v(reference)) * 1e3

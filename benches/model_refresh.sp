@@ -45,6 +45,9 @@ cload vout 0 10p
 
 .options reltol=1e-5 vntol=1e-8 abstol=1e-14 method=gear
 .control
+* The operating point of the sleeping macro has nodes held only by leakage, on which the DC
+* search fails at -40 C. Its fallback then ramps the supplies over 10 us, as at power-up.
+optran 1 0 0 20n 30u 10u
 save v(hold) v(reference) v(sample) v(xcore.ck) v(half) v(high) v(analog_half)
 tran 1n 10.1u 0 10n
 

@@ -39,6 +39,9 @@ cload vout 0 10p
 
 .options reltol=1e-5 vntol=1e-8 abstol=1e-14 method=gear
 .control
+* The operating point of the sleeping macro has nodes held only by leakage, on which the DC
+* search fails at -40 C. Its fallback then ramps the supplies over 10 us, as at power-up.
+optran 1 0 0 20n 30u 10u
 save v(vout) v(enable) v(half)
 tran 5n 142u
 meas tran wake_rise when v(enable)=v(half) rise=2

@@ -42,6 +42,9 @@ cload vout 0 10p
 
 .options reltol=1e-5 vntol=1e-8 abstol=1e-14 method=gear
 .control
+* The operating point of the sleeping macro has nodes held only by leakage, on which the DC
+* search fails at -40 C. Its fallback then ramps the supplies over 10 us, as at power-up.
+optran 1 0 0 20n 30u 10u
 save v(xdut.hold) v(sample) v(xdut.xcore.ck) v(xdut.xcore.ckb) v(xdut.xcore.clamp_n) v(high) v(low) v(half)
 tran 1n 9.2u 0 10n
 

@@ -29,6 +29,9 @@ cload vout 0 10p
 
 .options reltol=1e-4 method=gear
 .control
+* The operating point of the sleeping macro has nodes held only by leakage, on which the DC
+* search fails at -40 C. Its fallback then ramps the supplies over 10 us, as at power-up.
+optran 1 0 0 20n 30u 10u
 save i(vdda) v(vout) v(xdut.hold)
 tran 5n 150u
 meas tran active_current avg i(vdda) from=20u to=29u

@@ -96,6 +96,7 @@ while pass lt 2
   end
   alterparam trim_code = $&run_code
   reset
+  optran 1 0 0 20n 30u 10u
   destroy all
   save v(vout) v(enable) v(half)
   tran 5n 142u

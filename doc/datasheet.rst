@@ -19,7 +19,7 @@ Block diagram
        ready, reference_request ◄──    └──────────── enable ──────────────►│ 16 x cmim    │ │ beta_bias │
                                                                            └──────────────┘ └───────────┘
 
-The hold core (phase driver, switch and capacitor) is drawn. The output buffer is a PMOS-input two-stage Miller amplifier in unity gain, and the bias is a beta multiplier with its own start-up. The sequencer is synthesisable SystemVerilog on the always-on logic supply.
+The hold core (phase driver, switch and capacitor) is drawn. The output buffer is a two-stage Miller amplifier in unity gain: a PMOS input pair on a folded cascode and a PMOS common-source output stage. Its offset is trimmed by a second, scaled copy of the input pair, driven from a nine-bit trim word through level shifters and a resistor DAC. The bias is a weak-inversion beta multiplier with a static start-up detector. The sequencer is synthesisable SystemVerilog on the always-on logic supply.
 
 .. figure:: curves/hold_switch.png
    :width: 600
@@ -64,10 +64,14 @@ Pins
      - vddd
      - out
      - the PMU's reference must be up
+   * - trim[8:0]
+     - vddd
+     - in
+     - static offset trim word, 256 for no correction (see Trim)
    * - vdda, vddd, vss
      -
      - supply
-     - analog supply, always-on logic supply, ground
+     - analog supply, always-on logic supply (also the trim word's level shifters), ground
 
 Operating conditions
 --------------------
@@ -153,6 +157,43 @@ Requirements on the PMU
 - rst_n may be asserted at any time, but must be released within 50 ns after a rising edge of clk. The sequencer has no reset synchroniser, and its timing takes the release as data launched on clk.
 - The hold is valid only while clk runs. A PMU that stops clk must pulse rst_n after restarting it, so that a refresh comes before the next ready.
 
+Trim
+----
+
+The buffer's offset is corrected by a second PMOS pair, a copy of the input pair at half its current, whose gates see two taps of a resistor divider on vdda. The trim word moves one tap, so the output moves by about +0.073 mV a code, and code 256 sets both taps equal. The DAC and the level shifters take their supply from a rail that is switched off with enable, so asleep they draw no current whatever the word, and trim_p settles within 0.4 us of enable, inside the buffer's start phase.
+
+A part is trimmed once, at 27 C with vdda = vddd = 1.2 V, the macro awake and vin at 0.3 V:
+
+1. Set the code to 0 and every bit from trim[8] down to trim[0] in turn: set the bit, and clear it again if vout - vin is then above zero.
+2. Of the last code and the next one up, keep the one whose vout - vin is nearer zero.
+3. Store the code in the PMU's trim register.
+
+The word must be written after power-up and before the first wake. It may change only while the macro sleeps, because the level shifters hold no state asleep and take the word when enable rises. A change while awake moves vout at once and can glitch at a carry.
+
+.. list-table:: Trim (trim bench on the schematic, 30 mismatch samples a corner, in the runs named in doc/design_notes.rst)
+   :header-rows: 1
+
+   * - Quantity
+     - Value
+   * - Bits, code of no correction
+     - 9, 256
+   * - Step at the output, typical
+     - 0.0726 mV (0.0707 to 0.0743 over the samples)
+   * - Range at the output, typical
+     - -19.3 to +17.8 mV
+   * - Residual at the trim point, every corner's process
+     - within +-0.04 mV
+   * - Trimmed offset, mean and 3 sigma, typical
+     - -0.09 to +0.09 mV
+   * - Trimmed offset, mean and 3 sigma, slow_cold
+     - -1.03 to +1.01 mV
+   * - Trimmed offset, mean and 3 sigma, fast_hot
+     - -1.33 to +1.19 mV
+   * - Trim path current, awake, typical
+     - 1.57 uA
+
+The correction is a ratio of resistors times vdda, so it does not move with temperature but scales with the supply: at 1.08 V it is 0.90 times and at 1.32 V 1.105 times what it was at the trim point. A part far off before trim therefore keeps a tenth of its correction at the supply corners, and the trimmed offset misses the project's 1 mV row at fast_hot.
+
 Electrical characteristics
 --------------------------
 
@@ -163,10 +204,10 @@ Every row of the specification and of the project is given below as its minimum,
 Not guaranteed
 --------------
 
-- Accuracy is untrimmed. The output error rows hold at the process corners without mismatch, but the buffer's offset dominates the output error over mismatch: over 30 mismatch samples at typical and vin 0.3 V, the output minus input after wake has a sigma of 5.24 mV and ranges from -13.7 to +9.9 mV (``make wake-mismatch`` of 2026-12-25, extracted core). A PMU that needs 1 mV of absolute accuracy must trim or calibrate the output.
+- Accuracy needs the trim. Untrimmed, the buffer's offset dominates the output error: over 300 mismatch samples at typical the offset bench gives a sigma of 4.26 mV for the buffer before the folded first stage (doc/design_notes.rst), and 2.84 mV (-8.7 to +8.1 mV) for this one (``signoff sim signoff/sample_hold.toml offset --corner typical --samples 300`` of 2026-12-25, schematic). Trimmed, the output is within 0.1 mV at the trim point and within about 1 mV at the supply corners (see Trim).
 - In sleep the hold node is not the reference. When enable falls, the buffer's input pair takes its channel charge from the hold, which steps down by 0.47 to 0.67 mV (droop bench, 85 C) and returns when the buffer wakes (0.43 to 0.70 mV back, wake bench), in the sign-off run of 2026-12-25. Only vout after wake is specified.
 - vout before ready. It stays below 0.1 V through the start phase and overshoots its final value by 0.09 mV at most (sign-off run), but only ready says that it is valid.
-- The sleep current is specified at typical only. At ff with slow passives, 1.08 V and 85 C it reaches 58 nA (``make crossings``).
+- The specification sets both supply currents at typical. The project holds them at every corner as well, with every trim bit high asleep, and ``make crossings`` adds ff, 85 C with vddd at 1.08 V under vdda at 1.32 V.
 
 Curves
 ------
@@ -201,7 +242,7 @@ All curves come from ``make curves`` of 2026-12-25, with the hold core extracted
 Real-number model
 -----------------
 
-``rtl/sample_hold_model.sv`` models the macro at its pins (vin and vout as reals, sample and enable as logic) for system simulation. While sample is high the hold approaches vin with the refresh time constant. The sampling edge adds the pedestal and a share of the hold's movement during the track phase, because the auxiliary node keeps the previous level. In hold the hold drifts at the droop rate (asleep or awake), follows the input side's movement through the auxiliary path, and steps at sleep entry and at wake. After enable, vout sits at the start level through the start phase, then rises at the buffer's slew rate and settles with its time constant to the hold plus the buffer's error. Its defaults are the typical corner's figures. The model bench measures every parameter at each corner on the extracted core with the buffer and bias on the schematic, runs the model with the sequencer under the wake bench's stimulus (reset, the first refresh, a 100 us hold and a wake), replays the sequencer's edges from that run into the transistors, and compares the two settled outputs.
+``rtl/sample_hold_model.sv`` models the macro at its pins (vin and vout as reals, sample, enable and the trim word as logic) for system simulation. While sample is high the hold approaches vin with the refresh time constant. The sampling edge adds the pedestal and a share of the hold's movement during the track phase, because the auxiliary node keeps the previous level. In hold the hold drifts at the droop rate (asleep or awake), follows the input side's movement through the auxiliary path, and steps at sleep entry and at wake. After enable, vout sits at the start level through the start phase, then rises at the buffer's slew rate and settles with its time constant to the hold plus the buffer's error, plus the part's own untrimmed offset (UNTRIMMED_OFFSET_MV, zero for the nominal part) and TRIM_STEP_MV for each code above 256. Its defaults are the typical corner's figures. The model bench measures every parameter at each corner on the extracted core with the buffer and bias on the schematic, runs the model with the sequencer under the wake bench's stimulus (reset, the first refresh, a 100 us hold and a wake), replays the sequencer's edges from that run into the transistors, and compares the two settled outputs. Both run at trim code 352, so the comparison covers the trim step, which the bench measures between codes 0 and 511.
 
 .. list-table:: Model parameters from the model bench of the sign-off run of 2026-12-25, vin 0.3 V (extracted hold core, buffer and bias on the schematic, at each corner's own temperature)
    :header-rows: 1

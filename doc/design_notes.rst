@@ -21,6 +21,15 @@ Output buffer
 - After the start timer went in, the loop bench's operating point failed at fast_cold, slow_hot and slow_passives_fast. ngspice then fell back to a transient operating point, in which the 1 GH loop-break inductor keeps the loop open, and the loop gain read -94 to -145 dB. The bench now starts the DC search from the running bias and output with the timer run out (.nodeset), adds a 1e15 Ohm shunt on every node, and refuses to measure while the buffer is still in its start state. The DC search then converges at all nine corners.
 - In an ngspice control block, ``let x = a > b`` redirects the output to a file named after b. The benches use ``gt``.
 
+- The cascoded NMOS mirror of the first cut could not keep both M3 and its cascode 50 mV above Vdsat at fast_hot, where the cascodes were in triode (Vds 80 mV against a Vdsat of 138 mV) and the loop gain fell from 69 to 61 dB. The mirror node is M3's Vgs and must exceed both saturation voltages by 100 mV. At 85 C the kit reports no cascode Vdsat below 135 mV, for L of 0.5 um and more Vgs - Vdsat stays under 0.16 V, and the input pair caps the node near 0.43 V (operating-point sweeps at fast_hot). Two fixes that kept the mirror node low, an uncascoded diode side with a replica vcas and a resistor shift of the mirror gate, left first 50 to 150 mV away from the mirror node, and the pair's channel-length modulation (about 1% per 100 mV at L = 1 um) turned that into 0.3 to 2.8 mV of error. The pair now drives the fold nodes of a folded cascode: NMOS sinks M3/M4 (6 um / 8 um) with NMOS cascodes below a wide-swing cascoded PMOS mirror M7/M8, and the output stage is a PMOS common-source device M6 on an NMOS sink M5. The least margin over every saturated device is 58.6 mV (M7C at fast_hot, vin 0.25 V) against 50 mV (buffer_headroom, schematic).
+- In the first folded cut the 4 um long sinks ran from nbias, a 2 um diode. They carried 1.68 units at slow_cold and 0.92 at fast_hot, which gave +0.42 mV of error at slow_cold, and a single 1 um PMOS finger against the four-finger MB2 carried 1.4 times its share at slow_cold. The sinks now have their own diode MSD at their length, and every copy of pbias is built from 1 um fingers.
+- A resistor alone for the cascode bias follows the bias current, which is 13% lower at fast_hot_low than at fast_hot, and left M7 with 22 mV of headroom at fast_hot_low. vcasp now comes from an NMOS diode from vdda and a replica of the PMOS cascode, and vcasn from rhigh and rppd in series.
+- With RZ at 10 kOhm the phase margin was 48 to 53 deg. With 60 or 80 um of rppd the wake overshot by 15 or 8 mV at fast_hot_low. 150 um with CC at 34 um x 34 um gives 72 to 80 deg and no overshoot.
+- The output stage now drives the output with a PMOS gain device at a steady five tail units, which pulls up as hard as the loop asks. Nothing runs at ten times the tail any more, so no start-phase boost is needed, and the macro draws 41.6 uA at fast_hot against 61.6 uA before (supply bench, schematic).
+- Asleep the first folded cut drew 65.7 nA (bias and buffer) at fast_hot: MB1 17 nA, gate tunnelling in the long switches about 10 nA, the bias-up detector 8 nA and each cascode-to-sink path 7 nA. Short (0.13 um) enable and switch devices, a series switch under MB1, switched cascode bias legs and the detector's pull-up gated by enable_b bring it to 14.6 nA.
+- MS3, which ties first to pbias through the start phase, was first gated by a second inverter after hold_low. The DC search at typical then fell back to a transient and failed in 6 of 30 mismatch samples. It is now gated by ``started`` directly.
+- With the weak-inversion bias the DC search of the buffer's benches fails gmin and source stepping in most mismatch samples (offset bench at typical: 2 to 4 of 30 runs void with ngspice's default fallback, whatever the .nodeset, gmin, rshunt or iteration limits). The fallback transient ran without a supply ramp and stopped with "timestep too small". The benches now set ngspice's transient operating point to ramp the supplies over 10 us (``optran 1 0 0 20n 30u 10u``, again after every ``reset``), in which the bias and the start timer come up as at power-up, and 30 of 30 samples solve. Two ramp settings gave the same offsets within 0.4 uV.
+- The start timer was charged from pbias and let go on leakage on a slow supply ramp. A detector (MBL, MBD) now holds the timer's capacitor empty until nbias runs. It compares nbias with a weak pull-up whose current falls with the supply as fast as the bias's own, so on the 1 ms and 10 ms ramps it still lets go at 0.50 to 0.52 V of supply, while the bias reaches half its current at 0.76 V (startup bench, typical). On the 10 us ramp it lets go 0.09 V after the bias. This row stays open.
 - Over 30 mismatch samples at typical and vin 0.3 V, the output minus the input after wake had a sigma of 5.24 mV (``make wake-mismatch``), while the offset bench gave 3.68 mV. The gap is the draw, not the circuit. ngspice draws each device's mismatch in netlist order, and the wake deck places the hold core and the sequencer's kit cells ahead of the buffer, so its 30 samples give the buffer other devices' values than the offset bench's 30. The wake deck held at DC, awake and tracking (benches/wake_held.sp, same netlist and seeds), gives the buffer's vout - hold of each sample within 0.2 uV of the wake transient's (9.9754 and -2.7730 mV in samples 1 and 2, against a hold error of -0.045 to -0.051 mV), and a sigma of 5.24 mV over the same 30 samples. Over 300 samples the two decks agree: 4.28 mV (wake deck held at DC) and 4.26 mV (offset bench), from -14.8 to +12.0 mV. A sigma from 30 samples is uncertain by about 13%, so both 30-sample figures lie within two of those of 4.27 mV. These runs are of the buffer before the trim.
 - The offset bench's operating point failed in 1 of 300 samples at typical (sample 101, no .nodeset) and fell back to a transient one that did not converge. The bench then printed nothing, so the row was left unmeasured rather than wrong.
 
@@ -45,6 +54,16 @@ Bias
 
 Trim
 ----
+
+A part is trimmed once, at 27 C and 1.2 V, and must hold at every corner. The untrimmed offset is mostly threshold mismatch, which hardly moves with temperature. A correction made as a bias-derived current into the first stage moves as that current over gm1, 0.78 times at -40 C and 1.19 times at 85 C (an estimate from the first stage's gm/Id in weak inversion, not simulated), so a part 11 mV off would keep 2.4 mV at slow_cold. We therefore correct through a second PMOS pair, a scaled copy of the input pair at the same current density (MA1, MA2 at half its current), whose gates see two taps of a resistor divider on a gated copy of vdda. The correction is then a mirror ratio times a resistor ratio times vdda. It does not move with temperature (under 0.5% from 27 C to either end, trim bench), but it moves with the supply: 0.900 +- 0.005 of its trim-point value at 1.08 V and 1.105 +- 0.012 at 1.32 V (trim bench, schematic, 30 samples at slow_cold and fast_hot). The gain from trim_p - trim_n to the output is 0.497 to 0.498 at the four corners, within 0.18 mV of linear over +-30 mV.
+
+Drift budget of the trimmed offset at a corner, from the trim bench on the schematic (30 samples):
+
+- search residual, at most half a step: 0.036 mV (measured within +-0.039 mV at the trim point);
+- change of the loop's own error from the trim point to the corner: mean -0.04 mV at slow_cold and +0.02 mV at fast_hot;
+- drift of the correction, 10% of the correction at 1.08 and 1.32 V: sigma 0.28 to 0.31 mV, 3 sigma 0.85 to 0.95 mV.
+
+The last term sets the corner row. The buffer's untrimmed offset has a sigma of 2.84 mV over 300 samples at typical (offset bench, schematic, ``signoff sim signoff/sample_hold.toml offset --corner typical --samples 300``), so this term alone nearly fills the 1 mV. At fast_hot the trimmed offset reaches -1.33 to +1.19 mV (mean and 3 sigma), so that row is open. It needs a correction voltage that does not follow vdda, or an untrimmed sigma of 2.5 mV or less.
 
 - The first DAC sizing (146.8 Ohm a step) took the divider current as constant. The code's segments also change the divider's total, which scales the step by the share of the resistance above trim_p (0.75), so the range was -11.9 to +11.3 mV at the output (trim bench, typical, nominal). Segments of 235 Ohm a step give -19.3 to +17.8 mV with a 0.073 mV step.
 - The switches that bypass the segments set the step at the mid code (255 to 256), where every segment changes state. In a run of the DAC alone over all 512 codes at typical, 10 um switches gave a step of 0.894 nominal steps there, because the code moves the switch sources by up to 50 mV and their on-resistance follows. At 40 um the gate tunnelling current of the on-switches (gate at vdda, channel near 0.27 V) enters the divider at code-dependent points, and the step was 1.091. At 20 um it is 0.998.
@@ -94,7 +113,7 @@ Sequencer in the transistor benches
 Crossings outside CI
 --------------------
 
-``make -j4 crossings`` runs every transistor bench (wake, refresh, pedestal, droop, supply, loop, startup and stale_wake) with the extracted hold core at five corners beyond the sign-off set: slow_hot (ss, 1.08 V, 85 C, wcs), fast_cold (ff, 1.32 V, -40 C, bcs), slow_passives_fast (ss, 1.08 V, -40 C, bcs), fast_passives_slow (ff, 1.08 V, 85 C, wcs) and logic_low (tt, vdda 1.32 V, vddd 1.08 V). The table gives the worst figure of each bench over both inputs, from the run of 2026-12-25. The droop bench runs at 85 C wherever the corner is colder, so fast_cold repeats fast_hot there.
+``make -j4 crossings`` runs every transistor bench (wake, refresh, pedestal, droop, supply, loop, startup and stale_wake) with the extracted hold core at five corners beyond the sign-off set: slow_hot (ss, 1.08 V, 85 C, wcs), fast_cold (ff, 1.32 V, -40 C, bcs), slow_passives_fast (ss, 1.08 V, -40 C, bcs), fast_passives_slow (ff, 1.08 V, 85 C, wcs) and logic_low (tt, vdda 1.32 V, vddd 1.08 V). The table gives the worst figure of each bench over both inputs, from the run of 2026-12-25 on the design before the trim, the folded buffer and the weak-inversion bias. ``make crossings`` has not been run on the present design, which also adds the corner fast_hot_logic_low (ff, 85 C, vdda 1.32 V, vddd 1.08 V). The droop bench runs at 85 C wherever the corner is colder, so fast_cold repeats fast_hot there.
 
 .. list-table::
    :header-rows: 1

@@ -126,6 +126,69 @@ The landed macro was read from its netlists and benches, a clean-clone CI run, a
      - Stated in the datasheet: in sleep the hold node is not the reference.
      - droop bench prints ``sleep_step_mv`` and the wake bench ``wake_step_mv``, as reported rows
 
+Review of the finished specification
+------------------------------------
+
+Read from the landed netlists, benches and documents, a clean-clone CI run, the supply bench at fast_hot, operating points of the buffer and bias at four corners, and the loop bench at fast_hot_low and slow_cold.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 12 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - L5
+     - At fast_hot the macro drew 61.6 uA awake and 73 nA asleep. M6 ran at ten times the tail on a bias leg that spread 2.47 times over the corners, and the long-channel enable devices leaked. The datasheet repeated the typical figure as every corner's.
+     - misleads the PMU's budget
+     - Weak-inversion bias core (spread 1.97). PMOS common-source output stage at a steady five tail units, with no ten-times device. Enable and switch devices at 0.13 um. Both supply rows held at every corner as the project's own.
+     - supply bench at every corner (project rows supply_active_corners and supply_sleep_corners, every trim bit high); ``make crossings`` adds ff, 85 C, vddd 1.08 V, vdda 1.32 V
+   * - L6
+     - The mirror cascodes were in triode at fast_hot and fast_hot_low (Vds 80 mV against a Vdsat of 138 mV), because the mirror node, one Vgs of M3, cannot hold both saturation voltages.
+     - risks the trimmed rows
+     - Folded-cascode first stage with NMOS sinks and a wide-swing cascoded PMOS mirror, each cascode bias from its own replica.
+     - buffer_headroom bench prints Vds - Vdsat of every device that must saturate at vin 0.25, 0.3 and 0.35 V; project row buffer_headroom at least 50 mV at every corner
+   * - L7
+     - Over 30 samples the output minus input after wake had a sigma of 5.24 mV, the offset bench 3.68 mV, and the gap was unexplained.
+     - blocks the product's 1 mV
+     - The gap is the mismatch draw: ngspice draws each device's mismatch in netlist order, so the two decks give the buffer other values. Over 300 samples both give 4.27 mV. The trim corrects it.
+     - the wake deck held at DC against the wake transient, sample by sample, and both decks over 300 samples (doc/design_notes.rst); trim bench rows; ``make wake-mismatch``, untrimmed and trimmed on each part
+   * - L8
+     - With enable high on a slow supply the bias's capacitive kick did not fire at fast_hot, the bias started on leakage, and the buffer's start timer let go at 0.18 to 0.35 V of supply before the bias was up.
+     - risks start-up
+     - Static start-up detector in the bias in place of the kick. A detector in the buffer holds the start timer's capacitor empty until nbias runs.
+     - startup bench on supply ramps of 10 us, 1 ms and 10 ms with enable high, every corner; project rows bias_ramp_settled and bias_timer_after_bias (the second open)
+
+Review of the plan beyond the specification
+-------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 30 24
+
+   * - Id
+     - Failing case
+     - Fix
+     - Test or run
+   * - P1
+     - A 0.4 mV step leaves up to 0.4 mV after a successive-approximation search, and a correction made as a current over gm1 moves 0.78 to 1.19 times over temperature.
+     - Step of 0.073 mV, the search keeps the nearer of the last two codes, and the correction is a resistor ratio of vdda through a scaled copy of the input pair, which does not move with temperature. A written drift budget in doc/design_notes.rst.
+     - trim bench at every corner, 30 samples: rows trim_point_offset (0.1 mV) and trimmed_offset at 0.25, 0.3 and 0.35 V (1 mV, open at fast_hot)
+   * - P3
+     - Holding 50 uA at fast_hot by scaling the current costs slow_cold GBW, and cutting M6 alone brings back the overshoot.
+     - The bias spread is narrowed (1.97) and the output stage redrawn, with GBW, overshoot and phase margin checked in the same change.
+     - supply, loop and wake rows at every corner
+   * - P4
+     - During the start phase a trim current would flow into the first stage's tie to nbias, and a failed operating point in the search turns into a short transient in which the buffer has not started.
+     - The trim pair's tail is parked in vss with the main tail. Every search step starts from the running state and checks it, and the DC search falls back to a supply ramp.
+     - project rows wake_time_trim_ends and wake_overshoot_trim_ends at codes 0 and 511, slow_cold and fast_hot_low; the trim bench's checks
+   * - P5
+     - A trim bit high at vddd 1.08 V leaves a vdda inverter's PMOS at -0.24 V, 175 nA a bit at ff and 85 C.
+     - Each bit crosses through a level shifter with a vddd input inverter and a cross-coupled vdda stage on the DAC's gated rail, so asleep it draws nothing.
+     - supply bench asleep with every trim bit high at every corner, and at ff, 85 C, vddd 1.08 V, vdda 1.32 V in ``make crossings``
+
 Results of the review runs
 --------------------------
 

@@ -1,6 +1,6 @@
 # Craholt
 
-Craholt is a reference sample-and-hold macro for a power-management chip on IHP SG13G2. It samples a 0.25 to 0.35 V reference onto a 10 pF on-chip MIM capacitor and turns its bias and output buffer off between refreshes. On a wake request it returns the held voltage to a 10 pF load within 1 mV in 10 us. Its switch is a same-type cancellation switch: two equal NMOS devices in the main path, an equal auxiliary pair in antiphase that absorbs their channel charge, and a T-connected pseudo-resistor that keeps the auxiliary path's off resistance far above the main one's.
+Craholt is a reference sample-and-hold macro for a power-management chip on IHP SG13G2. It samples a 0.25 to 0.35 V reference onto a 10 pF on-chip MIM capacitor and turns its bias and output buffer off between refreshes. On a wake request it returns the held voltage to a 10 pF load within 1 mV in 10 us. A nine-bit trim word, written once by the PMU, corrects the output buffer's offset. Its switch is a same-type cancellation switch: two equal NMOS devices in the main path, an equal auxiliary pair in antiphase that absorbs their channel charge, and a T-connected pseudo-resistor that keeps the auxiliary path's off resistance far above the main one's.
 
 ```
             vddd                              vdda
@@ -12,43 +12,41 @@ Craholt is a reference sample-and-hold macro for a power-management chip on IHP 
       ready, reference_request ◄──    └──────────── enable ──────────────►│ 16 x cmim    │ │ beta_bias │
                                                                           └──────────────┘ └───────────┘
    hold_core = phase_driver + hold_switch + hold_capacitor
+   output_buffer = buffer_amplifier + trim_path (level_shifter x 9 + trim_dac), trim[8:0] from the PMU
    sample_hold = hold_core + output_buffer + beta_bias
 ```
 
 ## Results
 
-The figures come from the sign-off runs `make signoff` of 2026-12-25 (`signoff run` on `signoff/hold_core.toml` and `signoff/sample_hold.toml`) at the four corners typical, slow_cold, fast_hot and fast_hot_low (85 C for droop). Every bench of the macro simulates the drawn hold core as extracted (capacitance only) together with the output buffer and bias on the schematic, with junction areas and estimated wire loads; the Source column says which. signoff's own tables label these mixed runs "schematic", while the run's netlist `build/signoff/sample_hold/netlists/hold_core.spice` is the extraction. The logic rows come from the sequencer's own benches in Icarus and from its routed layout, in the same run. doc/datasheet.rst has every row's minimum, typical and maximum, with the figures of the core on the schematic beside the extracted ones.
+The figures below come from a clean-clone run of `.ci/run` of 2026-12-25 (`signoff run` on `signoff/hold_core.toml`, which ended SIGNOFF PASS, and on `signoff/sample_hold.toml`, which was stopped before the trim bench, the slow_cold model bench and the faults had finished), at the four corners typical, slow_cold, fast_hot and fast_hot_low (85 C for droop). In that run the wake bench at slow_cold, vin 0.25 V, and at slow_cold with every trim bit high, and the startup bench at slow_cold stopped with "timestep too small". Both benches now start from a supply-ramped operating point (wake) and take a finer step on the slow ramps (startup); those corners were rerun by `signoff sim` alone and are not yet confirmed by a whole run. Every bench of the macro simulates the drawn hold core as extracted (capacitance only) together with the buffer, trim path and bias on the schematic, with junction areas and estimated wire loads; signoff's own tables label these mixed runs "schematic". The trim rows are from the trim bench on the schematic (`signoff sim signoff/sample_hold.toml trim --samples 30`, one corner at a time).
 
 | Row | Limit | Worst figure | Where | Source |
 |---|---|---|---|---|
-| Wake to within 1 mV after a 100 us hold | at most 10 us | 2.90 us | slow_cold, vin 0.35 V | extracted core, schematic buffer |
-| Output minus input after wake, typical | within 1 mV | -0.095 mV | typical, vin 0.35 V | extracted core, schematic buffer |
-| Output minus input after wake, corners | within 2 mV | +0.246 mV | fast_hot, vin 0.25 V | extracted core, schematic buffer |
-| Refresh from 0 V to within 0.1 mV | at most 2 us | 1.45 us | slow_cold, vin 0.35 V | extracted core, schematic buffer |
+| Wake to within 1 mV after a 100 us hold | at most 10 us | 4.16 us | slow_cold, vin 0.35 V | extracted core, schematic buffer |
+| Refresh from 0 V to within 0.1 mV | at most 2 us | 1.44 us | slow_cold, vin 0.35 V | extracted core, schematic buffer |
 | Pedestal | within 0.2 mV | -0.040 mV | typical, vin 0.25 V | extracted core |
-| Pedestal of the core alone (hold_core.toml) | within 0.2 mV | -0.040 mV | typical, vin 0.25 V | extracted core |
-| Pedestal, mean and 3 sigma over 30 mismatch samples | within 0.5 mV | -0.032 mV | slow_cold, vin 0.25 V | extracted core (the row asks for the schematic, and the sign-off configuration simulates the drawn core only as extracted) |
-| Droop at 85 C | at most 5 mV/ms | 1.78 mV/ms | fast_hot, vin 0.25 V | extracted core |
-| Active supply current | at most 50 uA | 40.2 uA | typical | extracted core, schematic buffer |
-| Sleep supply current | at most 50 nA | 3.04 nA | typical | extracted core, schematic buffer |
-| Buffer phase margin, 10 pF | at least 60 deg | 76.5 deg | fast_hot_low | schematic |
-| Bias start-up after enable | at most 5 us | 0.37 us | slow_cold | schematic |
-| Bias start-up after a 10 us supply ramp | at most 5 us | 0 us (settled before the ramp ends) | every corner | schematic |
-| Output minus input at ready, wake held through reset | within 2 mV | -0.146 mV | slow_cold, vin 0.35 V | extracted core, schematic buffer |
-| Output overshoot after wake (project row) | at most 2 mV | 0.087 mV | fast_hot_low, vin 0.35 V | extracted core, schematic buffer |
-| Model against transistors, settled output after a 100 us hold and wake | within 0.3 mV | -0.0037 mV | fast_hot_low, vin 0.3 V | model against extracted core, schematic buffer |
-| Buffer's settled output minus the hold, the model's parameter (project row) | within 0.5 mV | -0.029 mV | slow_cold, vin 0.3 V | extracted core, schematic buffer |
-| Sequencer bench around the model | 0 failures | 0 (1198 checks, one listed miss) | | RTL and model in Icarus |
-| Reset test | 0 unknown output bits | 0 | | RTL in Icarus |
-| Routed sequencer, setup slack at slow and fast, 5% derate | at least 0 | 197.7 ns, 198.9 ns | | routed layout, OpenROAD |
-| Routed sequencer, hold slack at slow and fast, 5% derate | at least 0 | 0.738 ns, 0.187 ns | | routed layout, OpenROAD |
-| Routed sequencer, routing and DRC violations | 0 | 0 (15 chip density rules printed apart) | | routed layout, OpenROAD and KLayout |
+| Droop at 85 C | at most 5 mV/ms | 1.79 mV/ms | fast_hot, vin 0.25 V | extracted core |
+| Active supply current, typical | at most 50 uA | 30.9 uA | typical | extracted core, schematic buffer |
+| Active supply current, every corner (project row) | at most 50 uA | 43.7 uA | fast_hot | extracted core, schematic buffer |
+| Sleep supply current, typical | at most 50 nA | 1.27 nA | typical | extracted core, schematic buffer |
+| Sleep supply current, every corner, every trim bit high (project row) | at most 50 nA | 42.1 nA | fast_hot | extracted core, schematic buffer |
+| Buffer phase margin, 10 pF | at least 60 deg | 72.1 deg | fast_hot | schematic |
+| Buffer GBW at slow_cold (the plan's budget) | at least 1 MHz | 1.29 MHz | slow_cold | schematic |
+| Buffer headroom, every saturated device (project row) | at least 50 mV | 59.5 mV | fast_hot | schematic |
+| Bias start-up after enable | at most 5 us | 0.34 us | fast_hot_low | schematic |
+| Bias settled after 10 us, 1 ms and 10 ms supply ramps (project row) | settled | settled | typical, fast_hot, fast_hot_low | schematic |
+| Start timer lets go after the bias is half up (project row) | at least 0 V | -0.39 V, unmet | fast_hot, 10 ms ramp | schematic |
+| Output minus input at ready, wake held through reset | within 2 mV | -0.163 mV | fast_hot_low, vin 0.35 V | extracted core, schematic buffer |
+| Output overshoot after wake, also at trim codes 0 and 511 (project rows) | at most 2 mV | 0.095 mV | fast_hot_low, code 0 | extracted core, schematic buffer |
+| Model against transistors, trim code 352 | within 0.3 mV | 0.091 mV | fast_hot | model against extracted core, schematic buffer |
+| Buffer's settled output minus the hold (project row) | within 0.5 mV | -0.110 mV | fast_hot_low | extracted core, schematic buffer |
+| Trimmed offset at the trim point, 27 C, 1.2 V (project row) | within 0.1 mV | 0.039 mV | fast_hot process | schematic, 30 samples |
+| Trimmed offset at the corner, mean and 3 sigma (project row) | within 1 mV | -1.33 mV, unmet | fast_hot, vin 0.25 V | schematic, 30 samples |
+| Sequencer bench, reset test, routed sequencer | as before | 0 failures, 0 unknowns | | RTL in Icarus |
 
-The sequencer bench's listed miss is the clock-stop case without the rst_n pulse that the PMU must give after restarting clk: the hold then still counts as fresh. It is kept in the bench and named in tests/cases/sequencer_misses.txt. The routed sequencer has 203 standard cells after the clock tree on a 9,954 um2 core, timed on the kit's one RC corner at the slow and fast Liberty corners. Its violations are those of the router, its antenna check and the kit's DRC deck (sg13g2_minimal) on the finished layout. That deck (`signoff sim signoff/sample_hold.toml sequencer_flow` of 2026-12-25) also reports 15 density and fill-coverage violations, one for each density rule, since a block without fill meets none of them. They are rules of the whole chip after fill, so they are printed apart (density_violations) and not counted. The flow's own LVS step (`make lvs`) fails as installed on this machine and is not run.
+The sequencer bench's listed miss is the clock-stop case without the rst_n pulse that the PMU must give after restarting clk: the hold then still counts as fresh. It is kept in the bench and named in tests/cases/sequencer_misses.txt. The routed sequencer was not changed; its figures are those of doc/datasheet.rst.
 
-The drawn core, `signoff run signoff/hold_core.toml`: zero DRC errors, an LVS match (52 devices, 5 ports) and SIGNOFF PASS. Its area is 19,388 um2 (133.4 um x 145.3 um). The extracted capacitance from the hold node to the clock lines (`make coupling`) is 0.012 fF to ck, 0.038 fF to ckb, 0.010 fF to clamp_n, and none extracted to sample or to the driver's inner nodes, 0.059 fF in all against the 1.7 fF that would move the hold by the whole pedestal limit.
-
-Stretch and reported figures, same runs: pedestal within 0.05 mV is met (-0.040 mV), droop of 1 mV/ms is missed (1.78 mV/ms at fast_hot, vin 0.25 V), buffer offset sigma before trim is 3.68 mV (30 samples, typical, schematic), the output minus input after wake has a sigma of 5.24 mV over 30 mismatch samples at typical, vin 0.3 V, from -13.7 to +9.9 mV (`make wake-mismatch` of 2026-12-25, extracted core), so the untrimmed output accuracy is set by the buffer's offset, and the kT/C noise is 17 to 24 uV rms (an estimate from .noise, not a transient noise run). The buffer's start phase after enable lasts 0.60 to 1.61 us, and holds vout low, at 43 to 93 mV (model bench, vin 0.3 V), since M6 is already biased against MS2. The hold steps by -0.47 to -0.67 mV when the macro goes to sleep and by +0.43 to +0.70 mV at wake (the input pair's charge), so in sleep the hold node is not the reference. Open items are listed in `signoff/pending`.
+The output accuracy is set by the trim. Untrimmed, the buffer's offset has a sigma of 2.84 mV over 300 samples at typical (offset bench, schematic). The trim word moves the output by about 0.073 mV a code over -19.3 to +17.8 mV. A part trimmed at 27 C and 1.2 V stays within 0.04 mV there, but its correction scales with vdda, so at 1.08 and 1.32 V it keeps a tenth of what was corrected, and the corner row of 1 mV is missed at fast_hot. Open items are listed in `signoff/pending`, with their figures.
 
 ## Running
 
@@ -68,9 +66,9 @@ The project needs `signoff`, the sign-off command installed on the design machin
 
 | Folder | Contents |
 |---|---|
-| xschem/ | leaf cells: hold_switch, phase_driver, hold_capacitor, buffer_amplifier, beta_bias |
+| xschem/ | leaf cells: hold_switch, phase_driver, hold_capacitor, buffer_amplifier, beta_bias, trim_dac, level_shifter |
 | layout/ | the KLayout script that draws hold_core, the hold coupling report and the layout pictures |
-| spice/ | hand-written levels: hold_core, output_buffer, sample_hold |
+| spice/ | hand-written levels: hold_core, trim_path, output_buffer, sample_hold |
 | rtl/ | the sequencer and the macro's real-number model |
 | benches/ | ngspice testbenches, the sequencer's d_cosim harness, the model bench, and the sequencer's bench and reset test |
 | flow/ | the sequencer's flow script, its OpenROAD settings and constraints |
