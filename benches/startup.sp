@@ -62,8 +62,9 @@ set ramps_measured = 0
 set timers_measured = 0
 
 * One run for each ramp. The first also times the enable run, so it keeps a fine step. The slow
-* ramps are quasi-static and take a step of a two-thousandth of the ramp, so they run on for 100 us
-* after the ramp to leave enough points in the settled window.
+* ramps are quasi-static and take a step of a twenty-thousandth of the ramp, because a
+* two-thousandth stopped the 10 ms run at slow_cold with "timestep too small". They run on for
+* 100 us after the ramp to leave enough points in the settled window.
 foreach ramp 10us 1ms 10ms
   alterparam ramp_time = $ramp
   if $ramp lt 1e-4
@@ -86,7 +87,7 @@ foreach ramp 10us 1ms 10ms
     let run_end = ramp_end + 100e-6
     let window_start = ramp_end + 50e-6
     let window_end = ramp_end + 95e-6
-    let max_step = ramp_time / 2000
+    let max_step = ramp_time / 20000
     tran $&max_step $&run_end 0 $&max_step
   end
 

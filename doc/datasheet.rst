@@ -170,7 +170,7 @@ A part is trimmed once, at 27 C with vdda = vddd = 1.2 V, the macro awake and vi
 
 The word must be written after power-up and before the first wake. It may change only while the macro sleeps, because the level shifters hold no state asleep and take the word when enable rises. A change while awake moves vout at once and can glitch at a carry.
 
-.. list-table:: Trim (trim bench on the schematic, 30 mismatch samples a corner, in the runs named in doc/design_notes.rst)
+.. list-table:: Trim (``signoff sim signoff/sample_hold.toml trim --corner CORNER --samples 30`` of 2026-12-25 on the schematic, one run a corner; the current from a run of the trim path alone)
    :header-rows: 1
 
    * - Quantity

@@ -104,6 +104,12 @@ Real-number model
 - The first model, with the pedestal, droop, steps and buffer error of the block runs alone, settled 15 uV above the transistors at typical. Three effects were missing, and each is now measured in its own block run. The refresh after reset starts from an empty hold, and the auxiliary node, which keeps the previous level, shares it with the hold at the sampling edge, so that pedestal is -52 uV against -37 uV from a held level. In hold the auxiliary pair is on, so the input side falling to 0 V reaches the hold through the T (about -20 uV). The drift while awake differs from the drift asleep (1.95 against 0.99 mV/ms at fast_hot).
 - The model bench first ran the transistor wake with the sequencer acting through d_cosim, as the wake bench does. That run took 5.7 minutes a corner, almost all of it the 4 MHz clock edges through the 100 us hold, so the planted buffer fault, which reruns the bench at four corners one after another, took 24 minutes of CI. The transistor run now replays the edges that the sequencer gave the model in its Icarus run, through the same output cells, and takes 44 s at typical. Its settled output moved by 0.1 uV.
 
+Macro benches
+-------------
+
+- With the trim path in the macro, the wake bench at slow_cold stopped with "timestep too small" at 0.5 us (every trim bit high) and at 70 us (vin 0.25 V), on vddd's branch current, in a clean-clone CI run. Its DC search of the sleeping macro had failed gmin and source stepping and fallen back to ngspice's transient operating point without a supply ramp, and the transient then started from that state. At -40 C the level shifters' outputs on the sleeping rail are held only by leakage. A 1e15 Ohm shunt on every node did not mend it. The macro's transient benches now take the supply-ramped operating point that the buffer's DC benches use (``optran 1 0 0 20n 30u 10u``).
+- The startup bench's 10 ms ramp at slow_cold stopped with "timestep too small" at 8.1 ms on the buffer's input, at a step of a two-thousandth of the ramp. A twenty-thousandth runs through (startup bench at slow_cold), at about 3.5 minutes of one core for the three ramps.
+
 Sequencer in the transistor benches
 -----------------------------------
 
