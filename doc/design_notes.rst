@@ -107,7 +107,7 @@ Real-number model
 Macro benches
 -------------
 
-- With the trim path in the macro, the wake bench at slow_cold stopped with "timestep too small" at 0.5 us (every trim bit high) and at 70 us (vin 0.25 V), on vddd's branch current, in a clean-clone CI run. Its DC search of the sleeping macro had failed gmin and source stepping and fallen back to ngspice's transient operating point without a supply ramp, and the transient then started from that state. At -40 C the level shifters' outputs on the sleeping rail are held only by leakage. A 1e15 Ohm shunt on every node did not mend it. The macro's transient benches now take the supply-ramped operating point that the buffer's DC benches use (``optran 1 0 0 20n 30u 10u``).
+- With the trim path in the macro, the wake bench at slow_cold stopped with "timestep too small" at 0.5 us (every trim bit high) and at 70 us (vin 0.25 V), on vddd's branch current, in a clean-clone CI run. Its DC search of the sleeping macro had failed gmin and source stepping and fallen back to ngspice's transient operating point without a supply ramp, and the transient then started from that state. At -40 C the level shifters' outputs on the sleeping rail are held only by leakage. The macro's transient benches now take the supply-ramped operating point that the buffer's DC benches use (``optran 1 0 0 20n 30u 10u``).
 - The startup bench's 10 ms ramp at slow_cold stopped with "timestep too small" at 8.1 ms on the buffer's input, at a step of a two-thousandth of the ramp. A twenty-thousandth runs through (startup bench at slow_cold), at about 3.5 minutes of one core for the three ramps.
 
 Sequencer in the transistor benches
