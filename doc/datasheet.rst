@@ -197,7 +197,7 @@ The correction is a ratio of resistors times vdda, so it does not move with temp
 Electrical characteristics
 --------------------------
 
-Every row of the specification and of the project is given below as its minimum, typical and maximum over the sign-off corners. Where the hold core bears on a row, the figures with the core on the schematic stand beside those with the core extracted. The sign-off judges every row with the core extracted. The specification sets the mismatch pedestal on the schematic, which is that row's schematic column. The tables are written by ``make tables`` from the runs that they name.
+Every row of the specification and of the project is given below as its minimum, typical and maximum over the sign-off corners. Where the hold core bears on a row, the figures with the core on the schematic stand beside those with the core extracted. The sign-off judges every row with the core extracted. The specification sets the mismatch pedestal on the schematic, which is that row's schematic column. The tables are written by ``make tables`` from the runs that they name. They have not been regenerated since the trim, the folded buffer and the weak-inversion bias went in, so they describe the earlier design; README.md gives the present figures.
 
 .. include:: datasheet_tables.rst
 
@@ -212,7 +212,7 @@ Not guaranteed
 Curves
 ------
 
-All curves come from ``make curves`` of 2026-12-25, with the hold core extracted and the buffer and bias on the schematic, except the loop, which has no hold core.
+All curves come from ``make curves`` of 2026-12-25, with the hold core extracted and the buffer and bias on the schematic, except the loop, which has no hold core. They are of the design before the trim, the folded buffer and the weak-inversion bias, and have not been regenerated.
 
 .. figure:: curves/wake.png
    :width: 600
