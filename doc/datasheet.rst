@@ -323,7 +323,7 @@ Real-number model
      - -0.0036
      - -0.0037
 
-The agreement row asks for 0.3 mV, and the model lands within 0.004 mV at every corner. The parameters move with the corner as the circuit does, so a system simulation picks the parameter set of the corner it stands for.
+The agreement row asks for 0.3 mV, and the model landed within 0.004 mV at every corner. This table is of the design before the trim. On the present design, with the trim step among the parameters and both sides at code 352, the model lands within 0.065 to 0.091 mV at typical, fast_hot and fast_hot_low (clean-clone CI run of 2026-12-25, stopped before slow_cold finished). The parameters move with the corner as the circuit does, so a system simulation picks the parameter set of the corner it stands for.
 
 Sequencer implementation
 ------------------------
