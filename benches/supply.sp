@@ -3,8 +3,10 @@ Craholt analog supply current, awake and asleep
 .include $ROOT/spice/sample_hold.spice
 .include $ROOT/benches/trim_word.inc
 .param vin = 0.3
-* Every trim bit high at vddd is the level shifters' worst case.
-.param trim_code = 511
+* Awake at the middle code; asleep every trim bit is high at vddd, the level shifters' worst case.
+.param trim_code = 256
+.param sleep_code = 511
+.param word_change = 60u
 .csparam input_level = {vin}
 
 * SUPPLIES
@@ -41,11 +43,10 @@ meas tran asleep_output find v(vout) at=150u
 meas tran asleep_hold find v(xdut.hold) at=150u
 
 * A current counts only in the state it belongs to: awake with the output following
-* the sampled input, asleep with the output at vss and the sample still held. The trim word
-* moves the awake output by up to 20 mV.
+* the sampled input, asleep with the output at vss and the sample still held.
 let awake_error = abs(awake_output - input_level)
 let hold_error = abs(asleep_hold - input_level)
-if awake_error lt 20m
+if awake_error lt 1m
   let active_ua = -active_current * 1e6
   echo "active_ua = $&active_ua"
 end

@@ -205,7 +205,7 @@ The sign-off figures come from ``make signoff``, the others from ``make review``
 - L1: the netlists of the redrawn sheets equal those of the earlier sheets line for line. The sign-off figures moved only where the later changes (the drawn core and the buffer's start timer) moved them.
 - L2: the overshoot after wake is at most 0.087 mV over the sign-off corners (fast_hot_low, vin 0.35 V) and 0.034 mV over the crossings, against 134 mV before. The wake time grew to at most 2.90 us (slow_cold, vin 0.35 V).
 - L4: the hold steps by -0.47 to -0.67 mV at sleep entry (droop bench) and by +0.43 to +0.70 mV at wake (wake bench) over the sign-off corners.
-- L5: the supply bench gives 19.6 to 43.7 uA awake and 0.17 to 42.1 nA asleep with every trim bit high over the sign-off corners (clean-clone CI run of 2026-12-25, stopped before its end). The bias spreads 1.97 times from slow_cold to fast_hot (nbias current 1.62 to 3.21 uA).
+- L5: the supply bench gives 19.6 to 43.7 uA awake (43.5 uA at fast_hot once the bench ran awake at the middle code and rewrote the word to every bit high in sleep) and 0.17 to 42.1 nA asleep with every trim bit high over the sign-off corners (clean-clone CI run of 2026-12-25, stopped before its end). The bias spreads 1.97 times from slow_cold to fast_hot (nbias current 1.62 to 3.21 uA).
 - L6: the least margin above Vdsat over every saturated device of the buffer and every input is 59.5 mV (fast_hot), against 50 mV (same run).
 - L7: the wake deck held at DC gives each sample's buffer error within 0.2 uV of the wake transient's, and over 300 samples the two decks agree at 4.27 mV (doc/design_notes.rst). After the redesign the buffer's offset sigma is 2.84 mV over 300 samples (offset bench, schematic).
 - L8: the bias settles on the 10 us, 1 ms and 10 ms ramps at every corner. The start timer still lets go before the bias is half up on the slow ramps (-0.39 V at fast_hot), so bias_timer_after_bias stays on the pending list.

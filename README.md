@@ -27,7 +27,7 @@ The figures below come from a clean-clone run of `.ci/run` of 2026-12-25 (`signo
 | Pedestal | within 0.2 mV | -0.040 mV | typical, vin 0.25 V | extracted core |
 | Droop at 85 C | at most 5 mV/ms | 1.79 mV/ms | fast_hot, vin 0.25 V | extracted core |
 | Active supply current, typical | at most 50 uA | 30.9 uA | typical | extracted core, schematic buffer |
-| Active supply current, every corner (project row) | at most 50 uA | 43.7 uA | fast_hot | extracted core, schematic buffer |
+| Active supply current, every corner (project row) | at most 50 uA | 43.5 uA (trim code 256; `signoff sim` of the supply bench at fast_hot) | fast_hot | extracted core, schematic buffer |
 | Sleep supply current, typical | at most 50 nA | 1.27 nA | typical | extracted core, schematic buffer |
 | Sleep supply current, every corner, every trim bit high (project row) | at most 50 nA | 42.1 nA | fast_hot | extracted core, schematic buffer |
 | Buffer phase margin, 10 pF | at least 60 deg | 72.1 deg | fast_hot | schematic |
