@@ -108,6 +108,7 @@ Macro benches
 -------------
 
 - With the trim path in the macro, the wake bench at slow_cold stopped with "timestep too small" at 0.5 us (every trim bit high) and at 70 us (vin 0.25 V), on vddd's branch current, in a clean-clone CI run. Its DC search of the sleeping macro had failed gmin and source stepping and fallen back to ngspice's transient operating point without a supply ramp, and the transient then started from that state. At -40 C the level shifters' outputs on the sleeping rail are held only by leakage. The macro's transient benches now take the supply-ramped operating point that the buffer's DC benches use (``optran 1 0 0 20n 30u 10u``).
+- With every trim bit high through the whole run, the supply bench's awake output sat 17.8 mV above the input and its 1 mV check withheld the active current. The bench now runs awake at the middle code and rewrites the word to every bit high at 60 us, in sleep, as the PMU may (fast_hot: 43.5 uA awake, 42.1 nA asleep).
 - The startup bench's 10 ms ramp at slow_cold stopped with "timestep too small" at 8.1 ms on the buffer's input, at a step of a two-thousandth of the ramp. A twenty-thousandth runs through (startup bench at slow_cold), at about 3.5 minutes of one core for the three ramps.
 
 Sequencer in the transistor benches
