@@ -28,8 +28,14 @@ xdut vin vout sample enable trim[8] trim[7] trim[6] trim[5] trim[4] trim[3] trim
 + vddd vdda 0 sample_hold
 cload vout 0 10p
 
-* The hold starts at the level that the wake bench holds after its 100 us asleep.
-.ic v(xdut.hold)={held_level}
+* HOLD PRESET
+* The hold starts at the level that the wake bench holds after its 100 us asleep. The supply-ramped
+* operating point below does not keep an .ic, so an ideal switch holds the level through it and
+* opens 0.5 us before enable; its 1e16 Ohm off state leaks 0.03 fA, far below the hold's own.
+vpreset preset 0 {held_level}
+vpreset_gate preset_gate 0 pwl(0 1 {enable_time-0.5u} 1 {enable_time-0.49u} 0)
+spreset preset xdut.hold preset_gate 0 preset_switch
+.model preset_switch sw vt=0.5 vh=0 ron=10k roff=1e16
 
 .options reltol=1e-5 vntol=1e-8 abstol=1e-14 method=gear
 .control
