@@ -102,6 +102,8 @@ Real-number model
 -----------------
 
 - The first model, with the pedestal, droop, steps and buffer error of the block runs alone, settled 15 uV above the transistors at typical. Three effects were missing, and each is now measured in its own block run. The refresh after reset starts from an empty hold, and the auxiliary node, which keeps the previous level, shares it with the hold at the sampling edge, so that pedestal is -52 uV against -37 uV from a held level. In hold the auxiliary pair is on, so the input side falling to 0 V reaches the hold through the T (about -20 uV). The drift while awake differs from the drift asleep (1.95 against 0.99 mV/ms at fast_hot).
+- Once the model's wake deck took the supply-ramped operating point, its hold started at 0.3 mV instead of the wake bench's held level, because the transient operating point does not keep an ``.ic``. The output then never came within 10 mV of its final value after enable, and model_buffer_error had no value at any corner (clean-clone CI run of the trimmed design), so the planted buffer fault could catch nothing. An ideal switch now holds the hold at its level through the operating point and opens 0.5 us before enable (model bench at typical: buffer error -0.057 mV, model agreement 0.066 mV).
+- The transistor wake of the model bench took 212 s at typical with its 5 ns step limit. A 20 ns limit takes 56 s and moves the settled output by 0.1 uV.
 - The model bench first ran the transistor wake with the sequencer acting through d_cosim, as the wake bench does. That run took 5.7 minutes a corner, almost all of it the 4 MHz clock edges through the 100 us hold, so the planted buffer fault, which reruns the bench at four corners one after another, took 24 minutes of CI. The transistor run now replays the edges that the sequencer gave the model in its Icarus run, through the same output cells, and takes 44 s at typical. Its settled output moved by 0.1 uV.
 
 Macro benches
@@ -109,6 +111,7 @@ Macro benches
 
 - With the trim path in the macro, the wake bench at slow_cold stopped with "timestep too small" at 0.5 us (every trim bit high) and at 70 us (vin 0.25 V), on vddd's branch current, in a clean-clone CI run. Its DC search of the sleeping macro had failed gmin and source stepping and fallen back to ngspice's transient operating point without a supply ramp, and the transient then started from that state. At -40 C the level shifters' outputs on the sleeping rail are held only by leakage. The macro's transient benches now take the supply-ramped operating point that the buffer's DC benches use (``optran 1 0 0 20n 30u 10u``).
 - With every trim bit high through the whole run, the supply bench's awake output sat 17.8 mV above the input and its 1 mV check withheld the active current. The bench now runs awake at the middle code and rewrites the word to every bit high at 60 us, in sleep, as the PMU may (fast_hot: 43.5 uA awake, 42.1 nA asleep).
+- The trim bench solves 17 to 27 operating points a sample, each through the supply-ramped transient, and its 120 runs were the largest share of CI. A ramp of 3 us and a transient of 8 us with a 100 ns step limit, long enough for the bias and the start timer at slow_cold, solve every sample at typical and slow_cold and give the same offsets within 2 uV (one sample at typical run both ways) in 0.46 times the run time.
 - The startup bench's 10 ms ramp at slow_cold stopped with "timestep too small" at 8.1 ms on the buffer's input, at a step of a two-thousandth of the ramp. A twenty-thousandth runs through (startup bench at slow_cold), at about 3.5 minutes of one core for the three ramps.
 
 Sequencer in the transistor benches
