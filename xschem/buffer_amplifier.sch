@@ -64,7 +64,22 @@ T {MS2: holds out below 0.1 V
 while asleep and during the start} 2360 -90 0 0 0.15 0.15 {}
 T {START TIMER} 2480 -790 0 0 0.2 0.2 {}
 T {MBD, MBL: bias_low stays high until the bias
-carries a third to a half of its current} 2420 -480 0 0 0.15 0.15 {}
+carries a third to a half of its current;
+MXS: lets MBD pull only while supply_ok is
+high; 2 um wide, so it is on with supply_ok
+near 0.5 V at slow_cold} 2230 -530 0 0 0.15 0.15 {}
+T {SUPPLY REPLICA} 3040 -790 0 0 0.2 0.2 {}
+T {MHR: half of the bias's MP1 at half its
+current, so the diode sits at MP1's density} 3190 -680 0 0 0.15 0.15 {}
+T {MHS: copy of MSM, gated as MSM is, so it runs
+short of Vsg at the supply where MSM does;
+L = 1.75 um puts supply_ok's rise about 0.1 V
+above the supply at which the bias carries
+half its current, at every corner} 3190 -600 0 0 0.15 0.15 {}
+T {MHN: half a bias leg from nbias; 1 um wide,
+since a 0.35 um copy came out 30% short of
+its ratio; supply_ok stays low while MHS
+cannot pass this current} 3190 -480 0 0 0.15 0.15 {}
 T {MDLY: 1/32 of a unit into CDLY: out holds
 for 0.9 us (fast_hot) to 2 us (slow_cold)} 2720 -700 0 0 0.15 0.15 {}
 T {MDLYR, MDLYB: empty CDLY while
@@ -83,6 +98,19 @@ N 1500 -720 1800 -720 {lab=vdda}
 N 1800 -720 2200 -720 {lab=vdda}
 N 2200 -720 2520 -720 {lab=vdda}
 N 2520 -720 2700 -720 {lab=vdda}
+N 2700 -720 3080 -720 {lab=vdda}
+N 3080 -720 3080 -670 {lab=vdda}
+N 3080 -640 3080 -670 {lab=vdda}
+N 3040 -640 3020 -640 {lab=replica}
+N 3020 -640 3020 -600 {lab=replica}
+N 3020 -600 3080 -600 {lab=replica}
+N 3080 -610 3080 -600 {lab=replica}
+N 3080 -600 3080 -570 {lab=replica}
+N 3040 -540 3020 -540 {lab=enable_b}
+N 3080 -510 3080 -480 {lab=supply_ok}
+N 3080 -450 3080 -420 {lab=vss}
+N 3080 -420 3080 -400 {lab=vss}
+N 3040 -450 3020 -450 {lab=nbias}
 N 200 -720 200 -690 {lab=vdda}
 N 200 -660 200 -690 {lab=vdda}
 N 160 -660 120 -660 {lab=pbias}
@@ -245,8 +273,10 @@ N 2520 -640 2520 -670 {lab=vdda}
 N 2480 -640 2460 -640 {lab=enable_b}
 N 2520 -610 2520 -570 {lab=bias_low}
 N 2480 -540 2460 -540 {lab=nbias}
-N 2520 -540 2520 -510 {lab=vss}
-N 2520 -510 2520 -490 {lab=vss}
+N 2520 -510 2520 -480 {lab=supply_gate}
+N 2520 -450 2520 -420 {lab=vss}
+N 2520 -420 2520 -400 {lab=vss}
+N 2480 -450 2460 -450 {lab=supply_ok}
 N 2700 -720 2700 -670 {lab=vdda}
 N 2700 -640 2700 -670 {lab=vdda}
 N 2660 -640 2640 -640 {lab=pbias}
@@ -625,6 +655,38 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
+C {sg13g2_pr/sg13_lv_nmos.sym} 2500 -450 0 0 {name=MXS
+l=0.13u
+w=2u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3060 -640 0 0 {name=MHR
+l=1u
+w=10u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3060 -540 0 0 {name=MHS
+l=1.75u
+w=1u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3060 -450 0 0 {name=MHN
+l=6u
+w=1u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2680 -640 0 0 {name=MDLY
 l=6u
 w=0.5u
@@ -749,7 +811,16 @@ C {devices/lab_pin.sym} 2420 -80 3 0 {name=l66 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 2460 -640 0 0 {name=l67 sig_type=std_logic lab=enable_b}
 C {devices/lab_wire.sym} 2520 -590 0 0 {name=l68 sig_type=std_logic lab=bias_low}
 C {devices/lab_pin.sym} 2460 -540 0 0 {name=l69 sig_type=std_logic lab=nbias}
-C {devices/lab_pin.sym} 2520 -490 3 0 {name=l70 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 2520 -540 2 0 {name=l70 sig_type=std_logic lab=vss}
+C {devices/lab_wire.sym} 2520 -495 0 0 {name=l83 sig_type=std_logic lab=supply_gate}
+C {devices/lab_pin.sym} 2520 -400 3 0 {name=l84 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 2460 -450 0 0 {name=l85 sig_type=std_logic lab=supply_ok}
+C {devices/lab_wire.sym} 3080 -590 0 0 {name=l86 sig_type=std_logic lab=replica}
+C {devices/lab_pin.sym} 3020 -540 0 0 {name=l87 sig_type=std_logic lab=enable_b}
+C {devices/lab_pin.sym} 3080 -540 2 0 {name=l88 sig_type=std_logic lab=vdda}
+C {devices/lab_wire.sym} 3080 -495 0 0 {name=l89 sig_type=std_logic lab=supply_ok}
+C {devices/lab_pin.sym} 3020 -450 0 0 {name=l90 sig_type=std_logic lab=nbias}
+C {devices/lab_pin.sym} 3080 -400 3 0 {name=l91 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 2640 -640 0 0 {name=l71 sig_type=std_logic lab=pbias}
 C {devices/lab_wire.sym} 2700 -560 0 0 {name=l72 sig_type=std_logic lab=started}
 C {devices/lab_pin.sym} 2640 -450 0 0 {name=l73 sig_type=std_logic lab=enable_b}
