@@ -63,10 +63,8 @@ set timers_measured = 0
 
 * One run for each ramp. The first also times the enable run, so it keeps a fine step. The slow
 * ramps are quasi-static and take a step of a twenty-thousandth of the ramp, because a
-* two-thousandth stopped the 10 ms run at slow_cold with "timestep too small". The step is held
-* to 250 ns, because 500 ns stopped the 10 ms run at slow_cold again where the buffer leaves its
-* start state near 1.01 V. They run on for 100 us after the ramp to leave enough points in the
-* settled window.
+* two-thousandth stopped the 10 ms run at slow_cold with "timestep too small". They run on for
+* 100 us after the ramp to leave enough points in the settled window.
 foreach ramp 10us 1ms 10ms
   alterparam ramp_time = $ramp
   if $ramp lt 1e-4
@@ -90,9 +88,6 @@ foreach ramp 10us 1ms 10ms
     let window_start = ramp_end + 50e-6
     let window_end = ramp_end + 95e-6
     let max_step = ramp_time / 20000
-    if max_step gt 250e-9
-      let max_step = 250e-9
-    end
     tran $&max_step $&run_end 0 $&max_step
   end
 
