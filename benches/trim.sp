@@ -51,7 +51,7 @@ xbias enable nbias vdda 0 beta_bias
 xwire_nbias nbias 0 cparasitic c=4f
 xamplifier hold vout vout nbias enable trim_p trim_n vdda 0 buffer_amplifier
 xwire_feedback vout 0 cparasitic c=4f
-xtrim trim8 trim7 trim6 trim5 trim4 trim3 trim2 trim1 trim0 enable trim_p trim_n vddd vdda 0 trim_path
+xtrim trim8 trim7 trim6 trim5 trim4 trim3 trim2 trim1 trim0 nbias enable trim_p trim_n vddd vdda 0 trim_path
 cload vout 0 10p
 
 * TEMPERATURE PROBE

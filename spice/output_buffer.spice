@@ -4,7 +4,7 @@
 + trim[2] trim[1] trim[0] vddd vdda vss
 xamplifier inp out out nbias enable trim_p trim_n vdda vss buffer_amplifier
 xtrim trim[8] trim[7] trim[6] trim[5] trim[4] trim[3] trim[2] trim[1] trim[0]
-+ enable trim_p trim_n vddd vdda vss trim_path
++ nbias enable trim_p trim_n vddd vdda vss trim_path
 
 * WIRE LOADS
 * out back to the inverting input, about 40 um of Metal1

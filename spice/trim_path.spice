@@ -1,5 +1,5 @@
 .subckt trim_path trim[8] trim[7] trim[6] trim[5] trim[4] trim[3] trim[2] trim[1] trim[0]
-+ enable trim_p trim_n vddd vdda vss
++ nbias enable trim_p trim_n vddd vdda vss
 
 * LEVEL SHIFTERS
 * The shifters run from the DAC's gated rail, so asleep they hold no state and draw nothing.
@@ -16,7 +16,7 @@ xshift0 trim[0] bit0 bit_b0 vddd rail vss level_shifter
 * DAC
 xdac bit8 bit7 bit6 bit5 bit4 bit3 bit2 bit1 bit0
 + bit_b8 bit_b7 bit_b6 bit_b5 bit_b4 bit_b3 bit_b2 bit_b1 bit_b0
-+ enable trim_p trim_n rail vdda vss trim_dac
++ enable trim_p trim_n rail vdda vss nbias trim_dac
 
 * WIRE LOADS
 * trim_p and trim_n from the DAC to the buffer's auxiliary pair, about 60 um of Metal2 each
