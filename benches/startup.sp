@@ -54,7 +54,9 @@ xwire_kicked enable_kicked 0 cparasitic c=8f
 xwire_nbias_kicked nbias_kicked 0 cparasitic c=4f
 ikick 0 nbias_kicked pulse(0 10u 0.5u 20n 20n 300n 1)
 
-.options reltol=1e-4 method=gear
+* At reltol 1e-4 the 10 ms ramp at slow_cold stopped with "timestep too small" on the buffer's
+* input where the start timer lets go (1.01 V); at 1e-5 it runs through.
+.options reltol=1e-5 method=gear
 .control
 set settled_all = 1
 set margin_all = 1e3
