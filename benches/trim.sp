@@ -75,10 +75,10 @@ btemperature temperature 0 v=temper
 + v(xtrim.bit0)={vdd * bit0} v(xtrim.bit_b0)={vdd * (1 - bit0)} v(xtrim.xshift0.in_b)={vddd * (1 - bit0)}
 .options reltol=1e-5 vntol=1e-8 abstol=1e-14 rshunt=1e15
 .control
-* Each DC search runs a transient with the supplies ramped over 3 us and 5 us more to settle,
-* in which the bias, the trim reference and the start timer come up as they do at power-up, and
-* then solves the operating point from its end. A reset clears that setting, so it follows
-* every reset.
+* Each DC search runs a transient with the supplies ramped over 10 us, in which the bias, the
+* trim reference and the start timer come up as they do at power-up, and then solves the
+* operating point from its end. A reset clears that setting, so it follows every reset. A 3 us
+* ramp is twice as fast but stopped with "timestep too small" in a few samples in 30.
 save v(hold) v(vout) v(nbias) v(vdda) v(temperature) v(xamplifier.hold_low) v(xtrim.rail) v(trim_n)
 + v(xtrim.bit8) v(xtrim.bit7) v(xtrim.bit6) v(xtrim.bit5) v(xtrim.bit4) v(xtrim.bit3) v(xtrim.bit2)
 + v(xtrim.bit1) v(xtrim.bit0)
@@ -158,7 +158,7 @@ while phase lt 5
   alterparam vdd = $&set_vdda
   alterparam vddd = $&set_vddd
   reset
-  optran 1 0 0 100n 8u 3u
+  optran 1 0 0 20n 30u 10u
   if phase gt 0
     option temp = $&set_temp
   end
@@ -173,26 +173,10 @@ while phase lt 5
   let divider = -1
   let temperature = 1000
   let supply = -1
-  let solved = 0
   destroy all
   op
-  let const.solved = length(v(vdda))
-
-  * The ramped transient stops now and then with "timestep too small" in the trim reference,
-  * at one ramp setting and not at another, so a failed solution is tried once more on the
-  * 10 us ramp of the other benches. A failed op leaves a plot without vectors.
-  if const.solved eq 0
-    echo "operating point retried on the 10 us ramp at code $&set_code, phase $&phase"
-    reset
-    optran 1 0 0 20n 30u 10u
-    if phase gt 0
-      option temp = $&set_temp
-    end
-    destroy all
-    op
-    let const.solved = length(v(vdda))
-  end
-  if const.solved eq 0
+  strcmp fresh $curplot const
+  if $fresh eq 0
     echo "operating point failed at code $&set_code, phase $&phase"
     quit 1
   end

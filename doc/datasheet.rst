@@ -160,7 +160,7 @@ Requirements on the PMU
 Trim
 ----
 
-The buffer's offset is corrected by a second PMOS pair, a copy of the input pair at half its current, whose gates see two taps of a resistor divider on vdda. The trim word moves one tap, so the output moves by about +0.073 mV a code, and code 256 sets both taps equal. The DAC and the level shifters take their supply from a rail that is switched off with enable, so asleep they draw no current whatever the word, and trim_p settles within 0.4 us of enable, inside the buffer's start phase.
+The buffer's offset is corrected by a second PMOS pair, a copy of the input pair at half its current, whose gates see one tap on each of two resistor dividers. The dividers hang from a reference of a Vgs plus a drop proportional to absolute temperature, made from a copy of the bias current, so the correction follows neither the supply nor the temperature. The trim word moves the tap of one divider, so the output moves by about +0.08 mV a code, and code 256 sets both taps nearly equal. The DAC, its reference and the level shifters take their supply from a rail that is switched off with enable, so asleep they draw no current whatever the word. The taps come up with the bias after enable, and the wake and overshoot rows are met at codes 0 and 511 at slow_cold and fast_hot_low.
 
 A part is trimmed once, at 27 C with vdda = vddd = 1.2 V, the macro awake and vin at 0.3 V:
 
@@ -192,7 +192,7 @@ The word must be written after power-up and before the first wake. It may change
    * - Trim path current, awake, typical
      - 1.57 uA
 
-The correction is a ratio of resistors times vdda, so it does not move with temperature but scales with the supply: at 1.08 V it is 0.90 times and at 1.32 V 1.105 times what it was at the trim point. A part far off before trim therefore keeps a tenth of its correction at the supply corners, and the trimmed offset misses the project's 1 mV row at fast_hot.
+The correction is a ratio of resistors times the reference. From the trim point to fast_hot it moves by -0.10 to +0.07 mV (mean and 3 sigma over 30 samples, trim bench, schematic), against a tenth of the correction for the earlier divider on vdda.
 
 Electrical characteristics
 --------------------------

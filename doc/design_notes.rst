@@ -29,7 +29,9 @@ Output buffer
 - Asleep the first folded cut drew 65.7 nA (bias and buffer) at fast_hot: MB1 17 nA, gate tunnelling in the long switches about 10 nA, the bias-up detector 8 nA and each cascode-to-sink path 7 nA. Short (0.13 um) enable and switch devices, a series switch under MB1, switched cascode bias legs and the detector's pull-up gated by enable_b bring it to 14.6 nA.
 - MS3, which ties first to pbias through the start phase, was first gated by a second inverter after hold_low. The DC search at typical then fell back to a transient and failed in 6 of 30 mismatch samples. It is now gated by ``started`` directly.
 - With the weak-inversion bias the DC search of the buffer's benches fails gmin and source stepping in most mismatch samples (offset bench at typical: 2 to 4 of 30 runs void with ngspice's default fallback, whatever the .nodeset, gmin, rshunt or iteration limits). The fallback transient ran without a supply ramp and stopped with "timestep too small". The benches now set ngspice's transient operating point to ramp the supplies over 10 us (``optran 1 0 0 20n 30u 10u``, again after every ``reset``), in which the bias and the start timer come up as at power-up, and 30 of 30 samples solve. Two ramp settings gave the same offsets within 0.4 uV.
-- The start timer was charged from pbias and let go on leakage on a slow supply ramp. A detector (MBL, MBD) now holds the timer's capacitor empty until nbias runs. It compares nbias with a weak pull-up whose current falls with the supply as fast as the bias's own, so on the 1 ms and 10 ms ramps it still lets go at 0.50 to 0.52 V of supply, while the bias reaches half its current at 0.76 V (startup bench, typical). On the 10 us ramp it lets go 0.09 V after the bias. This row stays open.
+- The start timer was charged from pbias and let go on leakage on a slow supply ramp. A detector (MBL, MBD) then held the timer's capacitor empty until nbias ran, but it compared nbias with a weak pull-up whose current falls with the supply as fast as the bias's own. On the 1 ms and 10 ms ramps it let go at 0.50 to 0.52 V of supply, while the bias reaches half its current at 0.76 V (startup bench, typical), -0.39 V of margin at fast_hot.
+- On a slow ramp the bias runs short of headroom in its MP1 leg, where the series switch MSM runs out of Vsg first, and its current falls away below that supply. The buffer now carries a half-current copy of that leg (MHR, MHS, MHN), whose output supply_ok gates MBD through MXS, so bias_low can fall only once the copy has its headroom. MHS's length (1.75 um) sets the release about 0.1 V above the supply at half current: 0.101 V at typical and fast_hot, 0.104 V at fast_hot_low and 0.100 V at slow_cold on the slowest ramp (startup bench at each corner, schematic). A first copy with MHN 0.35 um wide came out 30% short of its ratio, so supply_ok sat half-high below the knee at slow_cold and the release followed MXS's threshold.
+- At slow_cold the copy reaches full current only near 1.0 V, so supply_ok rises to about 0.65 V at 1.08 V and the start phase takes 1.98 us there (wake bench, slow_cold), against 1.6 us before. Design runs of the bias and amplifier alone over 6 mismatch samples at slow_cold released at 1.036 V at worst, 44 mV below the lowest supply. A lower-threshold switch in the bias would widen this.
 - Over 30 mismatch samples at typical and vin 0.3 V, the output minus the input after wake had a sigma of 5.24 mV (``make wake-mismatch``), while the offset bench gave 3.68 mV. The gap is the draw, not the circuit. ngspice draws each device's mismatch in netlist order, and the wake deck places the hold core and the sequencer's kit cells ahead of the buffer, so its 30 samples give the buffer other devices' values than the offset bench's 30. The wake deck held at DC, awake and tracking (benches/wake_held.sp, same netlist and seeds), gives the buffer's vout - hold of each sample within 0.2 uV of the wake transient's (9.9754 and -2.7730 mV in samples 1 and 2, against a hold error of -0.045 to -0.051 mV), and a sigma of 5.24 mV over the same 30 samples. Over 300 samples the two decks agree: 4.28 mV (wake deck held at DC) and 4.26 mV (offset bench), from -14.8 to +12.0 mV. A sigma from 30 samples is uncertain by about 13%, so both 30-sample figures lie within two of those of 4.27 mV. These runs are of the buffer before the trim.
 - The offset bench's operating point failed in 1 of 300 samples at typical (sample 101, no .nodeset) and fell back to a transient one that did not converge. The bench then printed nothing, so the row was left unmeasured rather than wrong.
 
@@ -55,20 +57,23 @@ Bias
 Trim
 ----
 
-A part is trimmed once, at 27 C and 1.2 V, and must hold at every corner. The untrimmed offset is mostly threshold mismatch, which hardly moves with temperature. A correction made as a bias-derived current into the first stage moves as that current over gm1, 0.78 times at -40 C and 1.19 times at 85 C (an estimate from the first stage's gm/Id in weak inversion, not simulated), so a part 11 mV off would keep 2.4 mV at slow_cold. We therefore correct through a second PMOS pair, a scaled copy of the input pair at the same current density (MA1, MA2 at half its current), whose gates see two taps of a resistor divider on a gated copy of vdda. The correction is then a mirror ratio times a resistor ratio times vdda. It does not move with temperature (under 0.5% from 27 C to either end, trim bench), but it moves with the supply: 0.900 +- 0.005 of its trim-point value at 1.08 V and 1.105 +- 0.012 at 1.32 V (trim bench, schematic, 30 samples at slow_cold and fast_hot). The gain from trim_p - trim_n to the output is 0.497 to 0.498 at the four corners, within 0.18 mV of linear over +-30 mV.
+A part is trimmed once, at 27 C and 1.2 V, and must hold at every corner. The untrimmed offset is mostly threshold mismatch, which hardly moves with temperature. A correction made as a bias-derived current into the first stage moves as that current over gm1, 0.78 times at -40 C and 1.19 times at 85 C (an estimate from the first stage's gm/Id in weak inversion, not simulated), so a part 11 mV off would keep 2.4 mV at slow_cold. We therefore correct through a second PMOS pair, a scaled copy of the input pair at the same current density (MA1, MA2 at half its current), whose gates see two taps of a pair of resistor dividers. The gain from trim_p - trim_n to the output is 0.497 to 0.498 at the four corners, within 0.18 mV of linear over +-30 mV.
 
-Drift budget of the trimmed offset at a corner, from the trim bench on the schematic (30 samples):
+The dividers first hung from a gated copy of vdda. That correction did not move with temperature (under 0.5%), but it moved with the supply: 0.900 +- 0.005 of its trim-point value at 1.08 V and 1.105 +- 0.012 at 1.32 V (trim bench, schematic, 30 samples at slow_cold and fast_hot). Its 3 sigma drift of 0.85 to 0.95 mV nearly filled the corner row, and fast_hot reached -1.33 to +1.19 mV. The dividers now hang from a reference of Vgs(MRD) + I x RP, where I is a copy of the bias's PTAT current. MRD's Vgs in weak inversion falls with temperature while the drop on RP rises, and the bias current hardly follows the supply. In design runs of the trim path alone (not a bench of the project) over codes 0, 256 and 511, tt, ss and ff, -40 to 85 C and 1.08 to 1.32 V, trim_p - trim_n moves within 0.4 to 2.2% over temperature and 2.7 to 3.0% over the supply.
 
-- search residual, at most half a step: 0.036 mV (measured within +-0.039 mV at the trim point);
-- change of the loop's own error from the trim point to the corner: mean -0.04 mV at slow_cold and +0.02 mV at fast_hot;
-- drift of the correction, 10% of the correction at 1.08 and 1.32 V: sigma 0.28 to 0.31 mV, 3 sigma 0.85 to 0.95 mV.
+Drift budget of the trimmed offset at a corner, from the trim bench on the schematic (fast_hot, 30 samples):
 
-The last term sets the corner row. The buffer's untrimmed offset has a sigma of 2.84 mV over 300 samples at typical (offset bench, schematic, ``signoff sim signoff/sample_hold.toml offset --corner typical --samples 300``), so this term alone nearly fills the 1 mV. At fast_hot the trimmed offset reaches -1.33 to +1.19 mV (mean and 3 sigma), so that row is open. It needs a correction voltage that does not follow vdda, or an untrimmed sigma of 2.5 mV or less.
+- search residual, at most half a step: 0.04 mV (measured within -0.036 to +0.037 mV at the trim point);
+- change of the loop's own error from the trim point to the corner, and of the reference's zero at code 256: a mean near -0.1 mV;
+- drift of the correction: -0.10 to +0.07 mV (mean and 3 sigma).
 
-- The first DAC sizing (146.8 Ohm a step) took the divider current as constant. The code's segments also change the divider's total, which scales the step by the share of the resistance above trim_p (0.75), so the range was -11.9 to +11.3 mV at the output (trim bench, typical, nominal). Segments of 235 Ohm a step give -19.3 to +17.8 mV with a 0.073 mV step.
-- The switches that bypass the segments set the step at the mid code (255 to 256), where every segment changes state. In a run of the DAC alone over all 512 codes at typical, 10 um switches gave a step of 0.894 nominal steps there, because the code moves the switch sources by up to 50 mV and their on-resistance follows. At 40 um the gate tunnelling current of the on-switches (gate at vdda, channel near 0.27 V) enters the divider at code-dependent points, and the step was 1.091. At 20 um it is 0.998.
+At fast_hot the trimmed offset is now -0.61 to +0.47 mV (mean and 3 sigma) at vin 0.25 V and -0.57 to +0.39 mV at 0.35 V (``signoff sim signoff/sample_hold.toml trim --corner fast_hot --samples 30``), which meets the 1 mV row and just misses its 0.5 mV stretch.
+
+- The first DAC sizing (146.8 Ohm a step) took the divider current as constant. The code's segments also change the divider's total, which scales the step by the share of the resistance above trim_p (0.75), so the range was -11.9 to +11.3 mV at the output (trim bench, typical, nominal). Segments of 235 Ohm a step gave -19.3 to +17.8 mV with a 0.073 mV step. On the lower reference the segments are 350 Ohm a step.
+- The switches that bypass the segments set the step at the mid code (255 to 256), where every segment changes state. In a run of the DAC alone over all 512 codes at typical, 10 um switches gave a step of 0.894 nominal steps there, because the code moves the switch sources by up to 50 mV and their on-resistance follows. At 40 um the gate tunnelling current of the on-switches (gate at vdda, channel near 0.27 V) enters the divider at code-dependent points, and the step was 1.091. At 20 um it was 0.998 on that divider. The present divider, whose total does not change with the code, takes 5 um switches (below).
 - At reltol 1e-6 and vntol 1e-10 the operating point at code 50 left trim_n 0.36 mV high, and a second operating point from it repeated it, although trim_n's divider has no code input. At reltol 1e-5, vntol 1e-8 and a 1e15 Ohm shunt on every node all 512 codes solve cleanly, and the trim bench fails any solution in which trim_n's share of the rail moves by more than 5e-5.
 - ngspice's ``reset`` returns the temperature to the deck's, so the trim bench sets ``option temp`` after each reset and checks the temperature and supply of every solution. ``.csparam`` vectors follow ``alterparam``, so the corner's supplies are copied before the first one. Vectors made with ``let`` are lost when ``op`` makes a new plot, so the bench keeps its state in the ``const`` plot.
+- With a single follower shared by both dividers, the code moved trim_n's share of the reference by 5e-5 to 8e-5 in mismatch samples, because the switches' on-resistance and gate tunnelling current (2.5 nA an on-switch at W = 20 um, fast_hot) changed the follower's load with the code. The bench's false-solution check caught it. Each divider now has its own follower, each bit moves its segment from above trim_p to below it so that a divider's total never changes, and the switches are 5 um wide.
 - With the bias's inner nets left to the DC search, dynamic gmin and source stepping failed in 27 to 34 of the 35 operating points of a mismatch sample, and ngspice fell back to a transient operating point. The bench's checks caught the wrong states, and 1 sample in 30 at typical and 3 at slow_cold ended without figures.
 
 Hold core
@@ -111,8 +116,9 @@ Macro benches
 
 - With the trim path in the macro, the wake bench at slow_cold stopped with "timestep too small" at 0.5 us (every trim bit high) and at 70 us (vin 0.25 V), on vddd's branch current, in a clean-clone CI run. Its DC search of the sleeping macro had failed gmin and source stepping and fallen back to ngspice's transient operating point without a supply ramp, and the transient then started from that state. At -40 C the level shifters' outputs on the sleeping rail are held only by leakage. The macro's transient benches now take the supply-ramped operating point that the buffer's DC benches use (``optran 1 0 0 20n 30u 10u``).
 - With every trim bit high through the whole run, the supply bench's awake output sat 17.8 mV above the input and its 1 mV check withheld the active current. The bench now runs awake at the middle code and rewrites the word to every bit high at 60 us, in sleep, as the PMU may (fast_hot: 43.5 uA awake, 42.1 nA asleep).
-- The trim bench solves 17 to 27 operating points a sample, each through the supply-ramped transient, and its 120 runs were the largest share of CI. A ramp of 3 us and a transient of 8 us with a 100 ns step limit, long enough for the bias and the start timer at slow_cold, solve every sample at typical and slow_cold and give the same offsets within 2 uV (one sample at typical run both ways) in 0.46 times the run time.
+- The trim bench solves 17 to 27 operating points a sample, each through the supply-ramped transient, and its 120 runs are the largest share of CI. On the vdda divider a ramp of 3 us in a transient of 8 us took 0.46 times the run time and gave the same offsets within 2 uV. On the present reference that ramp stopped with "timestep too small" on the buffer's input in 1 to 4 samples of 30 at each corner, at one ramp setting and not another, and a 10 pF capacitor on the input did not cure it. The bench keeps the 10 us ramp of the other benches, on which the four failing samples at typical solved at every step.
 - The startup bench's 10 ms ramp at slow_cold stopped with "timestep too small" at 8.1 ms on the buffer's input, at a step of a two-thousandth of the ramp. A twenty-thousandth runs through (startup bench at slow_cold), at about 3.5 minutes of one core for the three ramps.
+- With the supply replica in the buffer, the 10 ms ramp at slow_cold stopped again with "timestep too small", on the buffer's input at 9.38 ms, where the start timer lets go (1.01 V). A step limit of 250 ns moved the stop to typical, and a 10 pF capacitor on the input did not move it. At reltol 1e-5 instead of 1e-4 it runs through at every corner (startup bench at each corner).
 
 Sequencer in the transistor benches
 -----------------------------------

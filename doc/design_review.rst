@@ -158,8 +158,8 @@ Read from the landed netlists, benches and documents, a clean-clone CI run, the 
    * - L8
      - With enable high on a slow supply the bias's capacitive kick did not fire at fast_hot, the bias started on leakage, and the buffer's start timer let go at 0.18 to 0.35 V of supply before the bias was up.
      - risks start-up
-     - Static start-up detector in the bias in place of the kick. A detector in the buffer holds the start timer's capacitor empty until nbias runs.
-     - startup bench on supply ramps of 10 us, 1 ms and 10 ms with enable high, every corner; project rows bias_ramp_settled and bias_timer_after_bias (the second open)
+     - Static start-up detector in the bias in place of the kick. A detector in the buffer holds the start timer's capacitor empty until nbias runs and a half-current copy of the bias's MP1 leg has its headroom.
+     - startup bench on supply ramps of 10 us, 1 ms and 10 ms with enable high, every corner; project rows bias_ramp_settled and bias_timer_after_bias
 
 Review of the plan beyond the specification
 -------------------------------------------
@@ -174,8 +174,8 @@ Review of the plan beyond the specification
      - Test or run
    * - P1
      - A 0.4 mV step leaves up to 0.4 mV after a successive-approximation search, and a correction made as a current over gm1 moves 0.78 to 1.19 times over temperature.
-     - Step of 0.073 mV, the search keeps the nearer of the last two codes, and the correction is a resistor ratio of vdda through a scaled copy of the input pair, which does not move with temperature. A written drift budget in doc/design_notes.rst.
-     - trim bench at every corner, 30 samples: rows trim_point_offset (0.1 mV) and trimmed_offset at 0.25, 0.3 and 0.35 V (1 mV, open at fast_hot)
+     - Step of about 0.08 mV, the search keeps the nearer of the last two codes, and the correction is a resistor ratio of a reference that follows neither temperature nor supply (Vgs plus a PTAT drop), through a scaled copy of the input pair. A written drift budget in doc/design_notes.rst.
+     - trim bench at every corner, 30 samples: rows trim_point_offset (0.1 mV) and trimmed_offset at 0.25, 0.3 and 0.35 V (1 mV)
    * - P3
      - Holding 50 uA at fast_hot by scaling the current costs slow_cold GBW, and cutting M6 alone brings back the overshoot.
      - The bias spread is narrowed (1.97) and the output stage redrawn, with GBW, overshoot and phase margin checked in the same change.
@@ -208,8 +208,8 @@ The sign-off figures come from ``make signoff``, the others from ``make review``
 - L5: the supply bench gives 19.6 to 43.7 uA awake (43.5 uA at fast_hot once the bench ran awake at the middle code and rewrote the word to every bit high in sleep) and 0.17 to 42.1 nA asleep with every trim bit high over the sign-off corners (clean-clone CI run of 2026-12-25, stopped before its end). The bias spreads 1.97 times from slow_cold to fast_hot (nbias current 1.62 to 3.21 uA).
 - L6: the least margin above Vdsat over every saturated device of the buffer and every input is 59.5 mV (fast_hot), against 50 mV (same run).
 - L7: the wake deck held at DC gives each sample's buffer error within 0.2 uV of the wake transient's, and over 300 samples the two decks agree at 4.27 mV (doc/design_notes.rst). After the redesign the buffer's offset sigma is 2.84 mV over 300 samples (offset bench, schematic).
-- L8: the bias settles on the 10 us, 1 ms and 10 ms ramps at every corner. The start timer still lets go before the bias is half up on the slow ramps (-0.39 V at fast_hot), so bias_timer_after_bias stays on the pending list.
-- P1: the trim point offset is within 0.04 mV over 30 samples at each corner's process. At the corner the trimmed offset is within about 1 mV at slow_cold and reaches -1.33 to +1.19 mV at fast_hot (trim bench, schematic), because the correction scales with vdda; that row is pending.
+- L8: the bias settles on the 10 us, 1 ms and 10 ms ramps at every corner. With the detector comparing nbias against a weak pull-up, the start timer let go before the bias was half up on the slow ramps (-0.39 V at fast_hot). With the supply copy it lets go 0.100 V (slow_cold), 0.101 V (typical, fast_hot) and 0.104 V (fast_hot_low) after the bias is half up, on the worst ramp (``signoff sim`` of the startup bench at each corner, schematic).
+- P1: the trim point offset is within 0.04 mV over 30 samples at each corner's process. With the divider on vdda the trimmed offset reached -1.33 to +1.19 mV at fast_hot, because the correction scaled with the supply. On the reference it is -0.61 to +0.47 mV there (trim bench at fast_hot, schematic, 30 samples), and the correction moves by -0.10 to +0.07 mV from the trim point (mean and 3 sigma).
 - P3: phase margin 72.1 to 80.3 deg, GBW 1.29 MHz at slow_cold, wake overshoot at most 0.095 mV (CI run of 2026-12-25).
 - P4: the wake and overshoot rows at codes 0 and 511 ran at fast_hot_low (wake within 2.3 us, overshoot at most 0.095 mV). At slow_cold the run with every bit high stopped numerically in that CI run. With the supply-ramped operating point it wakes in 4.09 us with 0.001 mV of overshoot (``signoff sim`` of the wake bench at slow_cold, code 511).
 - P5: asleep at fast_hot with every trim bit high the macro draws 42.1 nA. The crossing ff, 85 C, vddd 1.08 V, vdda 1.32 V is added to ``make crossings`` and has not been run.
