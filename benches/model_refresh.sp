@@ -41,7 +41,12 @@ xbuffer hold vout nbias enable trim[8] trim[7] trim[6] trim[5] trim[4] trim[3] t
 xbias enable nbias vdda 0 beta_bias
 cload vout 0 10p
 
-.ic v(hold)=0
+* HOLD PRESET
+* The supply-ramped operating point below does not keep an .ic, and the hold floated to 14 mV
+* in it at fast_hot. An ideal switch holds it empty until 0.5 us before the first refresh.
+vpreset_gate preset_gate 0 pwl(0 1 {first_refresh-0.5u} 1 {first_refresh-0.49u} 0)
+spreset hold 0 preset_gate 0 preset_switch
+.model preset_switch sw vt=0.5 vh=0 ron=10k roff=1e16
 
 .options reltol=1e-5 vntol=1e-8 abstol=1e-14 method=gear
 .control
