@@ -170,7 +170,7 @@ A part is trimmed once, at 27 C with vdda = vddd = 1.2 V, the macro awake and vi
 
 The word must be written after power-up and before the first wake. It may change only while the macro sleeps, because the level shifters hold no state asleep and take the word when enable rises. A change while awake moves vout at once and can glitch at a carry.
 
-.. list-table:: Trim (``signoff sim signoff/sample_hold.toml trim --corner CORNER --samples 30`` of 2026-12-25 on the schematic, one run a corner; the current from a run of the trim path alone)
+.. list-table:: Trim (trim bench on the schematic: typical from 26 of the 30 samples of a clean-clone CI run of 2026-12-26, fast_hot from ``signoff sim signoff/sample_hold.toml trim --corner fast_hot --samples 30``; the current from the schematic's design runs of the trim path alone)
    :header-rows: 1
 
    * - Quantity
@@ -178,19 +178,19 @@ The word must be written after power-up and before the first wake. It may change
    * - Bits, code of no correction
      - 9, 256
    * - Step at the output, typical
-     - 0.0726 mV (0.0707 to 0.0743 over the samples)
+     - 0.077 to 0.088 mV over the samples
    * - Range at the output, typical
-     - -19.3 to +17.8 mV
-   * - Residual at the trim point, every corner's process
+     - at least -19.7 to +19.6 mV
+   * - Residual at the trim point, typical and fast_hot processes
      - within +-0.04 mV
    * - Trimmed offset, mean and 3 sigma, typical
-     - -0.09 to +0.09 mV
-   * - Trimmed offset, mean and 3 sigma, slow_cold
-     - -1.03 to +1.01 mV
+     - -0.10 to +0.09 mV
    * - Trimmed offset, mean and 3 sigma, fast_hot
-     - -1.33 to +1.19 mV
+     - -0.61 to +0.47 mV
+   * - Trimmed offset, slow_cold and fast_hot_low
+     - not run to 30 samples on this design outside CI
    * - Trim path current, awake, typical
-     - 1.57 uA
+     - about 2.0 uA
 
 The correction is a ratio of resistors times the reference. From the trim point to fast_hot it moves by -0.10 to +0.07 mV (mean and 3 sigma over 30 samples, trim bench, schematic), against a tenth of the correction for the earlier divider on vdda.
 
@@ -323,7 +323,7 @@ Real-number model
      - -0.0036
      - -0.0037
 
-The agreement row asks for 0.3 mV, and the model landed within 0.004 mV at every corner. This table is of the design before the trim. On the present design, with the trim step among the parameters and both sides at code 352, the model lands within 0.065 to 0.091 mV at typical, fast_hot and fast_hot_low (clean-clone CI run of 2026-12-25, stopped before slow_cold finished). The parameters move with the corner as the circuit does, so a system simulation picks the parameter set of the corner it stands for.
+The agreement row asks for 0.3 mV, and the model landed within 0.004 mV at every corner. This table is of the design before the trim. On the present design, with the trim step among the parameters and both sides at code 352, the model lands within 0.038 to 0.196 mV of the transistors, the worst at slow_cold (``signoff sim`` of the model bench at each corner, 2026-12-26). The parameters move with the corner as the circuit does, so a system simulation picks the parameter set of the corner it stands for.
 
 Sequencer implementation
 ------------------------

@@ -205,11 +205,11 @@ The sign-off figures come from ``make signoff``, the others from ``make review``
 - L1: the netlists of the redrawn sheets equal those of the earlier sheets line for line. The sign-off figures moved only where the later changes (the drawn core and the buffer's start timer) moved them.
 - L2: the overshoot after wake is at most 0.087 mV over the sign-off corners (fast_hot_low, vin 0.35 V) and 0.034 mV over the crossings, against 134 mV before. The wake time grew to at most 2.90 us (slow_cold, vin 0.35 V).
 - L4: the hold steps by -0.47 to -0.67 mV at sleep entry (droop bench) and by +0.43 to +0.70 mV at wake (wake bench) over the sign-off corners.
-- L5: the supply bench gives 19.6 to 43.7 uA awake (43.5 uA at fast_hot once the bench ran awake at the middle code and rewrote the word to every bit high in sleep) and 0.17 to 42.1 nA asleep with every trim bit high over the sign-off corners (clean-clone CI run of 2026-12-25, stopped before its end). The bias spreads 1.97 times from slow_cold to fast_hot (nbias current 1.62 to 3.21 uA).
-- L6: the least margin above Vdsat over every saturated device of the buffer and every input is 59.5 mV (fast_hot), against 50 mV (same run).
+- L5: the supply bench gives 20.4 to 44.7 uA awake at the middle code and 0.09 to 42.4 nA asleep with every trim bit high over the sign-off corners (clean-clone CI run of 2026-12-26). The bias spreads 1.97 times from slow_cold to fast_hot (nbias current 1.62 to 3.21 uA).
+- L6: the least margin above Vdsat over every saturated device of the buffer and every input is 58.0 mV (fast_hot), against 50 mV (same run).
 - L7: the wake deck held at DC gives each sample's buffer error within 0.2 uV of the wake transient's, and over 300 samples the two decks agree at 4.27 mV (doc/design_notes.rst). After the redesign the buffer's offset sigma is 2.84 mV over 300 samples (offset bench, schematic).
 - L8: the bias settles on the 10 us, 1 ms and 10 ms ramps at every corner. With the detector comparing nbias against a weak pull-up, the start timer let go before the bias was half up on the slow ramps (-0.39 V at fast_hot). With the supply copy it lets go 0.100 V (slow_cold), 0.101 V (typical, fast_hot) and 0.104 V (fast_hot_low) after the bias is half up, on the worst ramp (``signoff sim`` of the startup bench at each corner, schematic).
 - P1: the trim point offset is within 0.04 mV over 30 samples at each corner's process. With the divider on vdda the trimmed offset reached -1.33 to +1.19 mV at fast_hot, because the correction scaled with the supply. On the reference it is -0.61 to +0.47 mV there (trim bench at fast_hot, schematic, 30 samples), and the correction moves by -0.10 to +0.07 mV from the trim point (mean and 3 sigma).
-- P3: phase margin 72.1 to 80.3 deg, GBW 1.29 MHz at slow_cold, wake overshoot at most 0.095 mV (CI run of 2026-12-25).
-- P4: the wake and overshoot rows at codes 0 and 511 ran at fast_hot_low (wake within 2.3 us, overshoot at most 0.095 mV). At slow_cold the run with every bit high stopped numerically in that CI run. With the supply-ramped operating point it wakes in 4.09 us with 0.001 mV of overshoot (``signoff sim`` of the wake bench at slow_cold, code 511).
+- P3: phase margin 72.1 to 80.3 deg and GBW 1.29 MHz at slow_cold (``signoff sim`` of the loop bench at each corner), wake overshoot at most 0.003 mV (clean-clone CI run of 2026-12-26).
+- P4: at codes 0 and 511 the macro wakes within 2.42 us at fast_hot_low (same run) and within 4.12 us at slow_cold (``signoff sim`` of the wake bench at slow_cold), with at most 0.001 mV of overshoot.
 - P5: asleep at fast_hot with every trim bit high the macro draws 42.1 nA. The crossing ff, 85 C, vddd 1.08 V, vdda 1.32 V is added to ``make crossings`` and has not been run.

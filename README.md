@@ -18,35 +18,35 @@ Craholt is a reference sample-and-hold macro for a power-management chip on IHP 
 
 ## Results
 
-The figures below come from a clean-clone run of `.ci/run` of 2026-12-25 (`signoff run` on `signoff/hold_core.toml`, which ended SIGNOFF PASS, and on `signoff/sample_hold.toml`, which was stopped before the trim bench, the slow_cold model bench and the faults had finished), at the four corners typical, slow_cold, fast_hot and fast_hot_low (85 C for droop). In that run the wake bench at slow_cold, vin 0.25 V, and at slow_cold with every trim bit high, and the startup bench at slow_cold stopped with "timestep too small". Both benches now start from a supply-ramped operating point (wake) and take a finer step on the slow ramps (startup); those corners were rerun by `signoff sim` alone and are not yet confirmed by a whole run. Every bench of the macro simulates the drawn hold core as extracted (capacitance only) together with the buffer, trim path and bias on the schematic, with junction areas and estimated wire loads; signoff's own tables label these mixed runs "schematic". The trim rows are from the trim bench on the schematic (`signoff sim signoff/sample_hold.toml trim --samples 30`, one corner at a time).
+The figures below come from a clean-clone run of `.ci/run` of 2026-12-26 on this design, read from its run folders, at the four corners typical, slow_cold, fast_hot and fast_hot_low (85 C for droop). In that run the model bench at fast_hot and fast_hot_low and the loop bench at slow_cold gave no value, because their operating points had lost the empty hold and missed the start timer's new supply copy. Both benches are mended, and their rows come from `signoff sim` of each at every corner after the change. Every bench of the macro simulates the drawn hold core as extracted (capacitance only) together with the buffer, trim path and bias on the schematic, with junction areas and estimated wire loads; signoff's own tables label these mixed runs "schematic". The trim rows are from the trim bench on the schematic; that CI run had not finished the trim bench when these figures were taken.
 
 | Row | Limit | Worst figure | Where | Source |
 |---|---|---|---|---|
-| Wake to within 1 mV after a 100 us hold | at most 10 us | 4.16 us | slow_cold, vin 0.35 V | extracted core, schematic buffer |
-| Refresh from 0 V to within 0.1 mV | at most 2 us | 1.44 us | slow_cold, vin 0.35 V | extracted core, schematic buffer |
+| Wake to within 1 mV after a 100 us hold | at most 10 us | 4.18 us | slow_cold, vin 0.35 V | extracted core, schematic buffer |
+| Refresh from 0 V to within 0.1 mV | at most 2 us | 1.43 us | slow_cold, vin 0.35 V | extracted core, schematic buffer |
 | Pedestal | within 0.2 mV | -0.040 mV | typical, vin 0.25 V | extracted core |
 | Droop at 85 C | at most 5 mV/ms | 1.79 mV/ms | fast_hot, vin 0.25 V | extracted core |
-| Active supply current, typical | at most 50 uA | 30.9 uA | typical | extracted core, schematic buffer |
-| Active supply current, every corner (project row) | at most 50 uA | 43.5 uA (trim code 256; `signoff sim` of the supply bench at fast_hot) | fast_hot | extracted core, schematic buffer |
-| Sleep supply current, typical | at most 50 nA | 1.27 nA | typical | extracted core, schematic buffer |
-| Sleep supply current, every corner, every trim bit high (project row) | at most 50 nA | 42.1 nA | fast_hot | extracted core, schematic buffer |
-| Buffer phase margin, 10 pF | at least 60 deg | 72.1 deg | fast_hot | schematic |
+| Active supply current, typical | at most 50 uA | 31.8 uA | typical | extracted core, schematic buffer |
+| Active supply current, every corner (project row) | at most 50 uA | 44.7 uA (trim code 256) | fast_hot | extracted core, schematic buffer |
+| Sleep supply current, typical | at most 50 nA | 1.35 nA | typical | extracted core, schematic buffer |
+| Sleep supply current, every corner, every trim bit high (project row) | at most 50 nA | 42.4 nA | fast_hot | extracted core, schematic buffer |
+| Buffer phase margin, 10 pF | at least 60 deg | 72.1 deg (`signoff sim` of the loop bench) | fast_hot | schematic |
 | Buffer GBW at slow_cold (the plan's budget) | at least 1 MHz | 1.29 MHz | slow_cold | schematic |
-| Buffer headroom, every saturated device (project row) | at least 50 mV | 59.5 mV | fast_hot | schematic |
-| Bias start-up after enable | at most 5 us | 0.34 us | fast_hot_low | schematic |
-| Bias settled after 10 us, 1 ms and 10 ms supply ramps (project row) | settled | settled | typical, fast_hot, fast_hot_low | schematic |
-| Start timer lets go after the bias is half up (project row) | at least 0 V | -0.39 V, unmet | fast_hot, 10 ms ramp | schematic |
-| Output minus input at ready, wake held through reset | within 2 mV | -0.163 mV | fast_hot_low, vin 0.35 V | extracted core, schematic buffer |
-| Output overshoot after wake, also at trim codes 0 and 511 (project rows) | at most 2 mV | 0.095 mV | fast_hot_low, code 0 | extracted core, schematic buffer |
-| Model against transistors, trim code 352 | within 0.3 mV | 0.091 mV | fast_hot | model against extracted core, schematic buffer |
-| Buffer's settled output minus the hold (project row) | within 0.5 mV | -0.110 mV | fast_hot_low | extracted core, schematic buffer |
-| Trimmed offset at the trim point, 27 C, 1.2 V (project row) | within 0.1 mV | 0.039 mV | fast_hot process | schematic, 30 samples |
-| Trimmed offset at the corner, mean and 3 sigma (project row) | within 1 mV | -1.33 mV, unmet | fast_hot, vin 0.25 V | schematic, 30 samples |
+| Buffer headroom, every saturated device (project row) | at least 50 mV | 58.0 mV | fast_hot | schematic |
+| Bias start-up after enable | at most 5 us | 0.35 us | fast_hot_low | schematic |
+| Bias settled after 10 us, 1 ms and 10 ms supply ramps (project row) | settled | settled | every corner | schematic |
+| Start timer lets go after the bias is half up (project row) | at least 0 V | 0.100 V | slow_cold, 10 ms ramp | schematic |
+| Output minus input at ready, wake held through reset | within 2 mV | -0.287 mV | fast_hot, vin 0.35 V | extracted core, schematic buffer |
+| Output overshoot after wake, also at trim codes 0 and 511 (project rows) | at most 2 mV | 0.003 mV | fast_hot, vin 0.25 V | extracted core, schematic buffer |
+| Model against transistors, trim code 352 | within 0.3 mV | -0.196 mV | slow_cold | model against extracted core, schematic buffer (`signoff sim` of the model bench) |
+| Buffer's settled output minus the hold (project row) | within 0.5 mV | -0.225 mV (`signoff sim` of the model bench) | fast_hot | extracted core, schematic buffer |
+| Trimmed offset at the trim point, 27 C, 1.2 V (project row) | within 0.1 mV | 0.039 mV | typical process | schematic; fast_hot from `signoff sim` over 30 samples, typical from 26 of the CI run's 30 samples |
+| Trimmed offset at the corner, mean and 3 sigma (project row) | within 1 mV | -0.61 mV | fast_hot, vin 0.25 V | schematic; as the row above |
 | Sequencer bench, reset test, routed sequencer | as before | 0 failures, 0 unknowns | | RTL in Icarus |
 
 The sequencer bench's listed miss is the clock-stop case without the rst_n pulse that the PMU must give after restarting clk: the hold then still counts as fresh. It is kept in the bench and named in tests/cases/sequencer_misses.txt. The routed sequencer was not changed; its figures are those of doc/datasheet.rst.
 
-The output accuracy is set by the trim. Untrimmed, the buffer's offset has a sigma of 2.84 mV over 300 samples at typical (offset bench, schematic). The trim word moves the output by about 0.073 mV a code over -19.3 to +17.8 mV. A part trimmed at 27 C and 1.2 V stays within 0.04 mV there, but its correction scales with vdda, so at 1.08 and 1.32 V it keeps a tenth of what was corrected, and the corner row of 1 mV is missed at fast_hot. Open items are listed in `signoff/pending`, with their figures.
+The output accuracy is set by the trim. Untrimmed, the buffer's offset has a sigma of 2.84 mV over 300 samples at typical (offset bench, schematic). The trim word moves the output by about 0.08 mV a code over about +-20 mV. The trim DAC divides a reference made of a Vgs and a PTAT drop, so a part trimmed at 27 C and 1.2 V stays within 0.04 mV there and within -0.61 to +0.47 mV at fast_hot, the corner where the earlier divider on vdda did worst. The trim bench at slow_cold and fast_hot_low has not run to the end on this design outside CI. Open items are listed in `signoff/pending`, with their figures.
 
 ## Running
 
