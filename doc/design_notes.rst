@@ -18,7 +18,7 @@ Output buffer
   - M6 at 10x the tail and M5 widened with it (same current density, same headroom): at most 0.13 mV at every corner.
 
   The price is 11 uA of active current at typical (28.8 to 40.2 uA) and a bias start after enable of 0.25 to 0.37 us instead of 0.09 us, since nbias also charges first. The phase margin rose from 67 to at least 76 deg.
-- After the start timer went in, the loop bench's operating point failed at fast_cold, slow_hot and slow_passives_fast. ngspice then fell back to a transient operating point, in which the 1 GH loop-break inductor keeps the loop open, and the loop gain read -94 to -145 dB. The bench now starts the DC search from the running bias and output with the timer run out (.nodeset), adds a 1e15 Ohm shunt on every node, and refuses to measure while the buffer is still in its start state. The DC search then converges at all nine corners.
+- After the start timer went in, the loop bench's operating point failed at fast_cold, slow_hot and slow_passives_fast. ngspice then fell back to a transient operating point, in which the 1 GH loop-break inductor keeps the loop open, and the loop gain read -94 to -145 dB. The bench now starts the DC search from the running bias and output with the timer run out (.nodeset), adds a 1e15 Ohm shunt on every node, and refuses to measure while the buffer is still in its start state. The DC search then converges at all nine corners. Once the start timer's supply copy went in, the search failed again at slow_cold (CI run of 2026-12-26), where supply_ok sits at 0.62 V. With nodesets on the copy's nodes it converges at the four sign-off corners (loop bench at each).
 - In an ngspice control block, ``let x = a > b`` redirects the output to a file named after b. The benches use ``gt``.
 
 - The cascoded NMOS mirror of the first cut could not keep both M3 and its cascode 50 mV above Vdsat at fast_hot, where the cascodes were in triode (Vds 80 mV against a Vdsat of 138 mV) and the loop gain fell from 69 to 61 dB. The mirror node is M3's Vgs and must exceed both saturation voltages by 100 mV. At 85 C the kit reports no cascode Vdsat below 135 mV, for L of 0.5 um and more Vgs - Vdsat stays under 0.16 V, and the input pair caps the node near 0.43 V (operating-point sweeps at fast_hot). Two fixes that kept the mirror node low, an uncascoded diode side with a replica vcas and a resistor shift of the mirror gate, left first 50 to 150 mV away from the mirror node, and the pair's channel-length modulation (about 1% per 100 mV at L = 1 um) turned that into 0.3 to 2.8 mV of error. The pair now drives the fold nodes of a folded cascode: NMOS sinks M3/M4 (6 um / 8 um) with NMOS cascodes below a wide-swing cascoded PMOS mirror M7/M8, and the output stage is a PMOS common-source device M6 on an NMOS sink M5. The least margin over every saturated device is 58.6 mV (M7C at fast_hot, vin 0.25 V) against 50 mV (buffer_headroom, schematic).
@@ -107,7 +107,7 @@ Real-number model
 -----------------
 
 - The first model, with the pedestal, droop, steps and buffer error of the block runs alone, settled 15 uV above the transistors at typical. Three effects were missing, and each is now measured in its own block run. The refresh after reset starts from an empty hold, and the auxiliary node, which keeps the previous level, shares it with the hold at the sampling edge, so that pedestal is -52 uV against -37 uV from a held level. In hold the auxiliary pair is on, so the input side falling to 0 V reaches the hold through the T (about -20 uV). The drift while awake differs from the drift asleep (1.95 against 0.99 mV/ms at fast_hot).
-- Once the model's wake deck took the supply-ramped operating point, its hold started at 0.3 mV instead of the wake bench's held level, because the transient operating point does not keep an ``.ic``. The output then never came within 10 mV of its final value after enable, and model_buffer_error had no value at any corner (clean-clone CI run of the trimmed design), so the planted buffer fault could catch nothing. An ideal switch now holds the hold at its level through the operating point and opens 0.5 us before enable (model bench at typical: buffer error -0.057 mV, model agreement 0.066 mV).
+- Once the model's wake deck took the supply-ramped operating point, its hold started at 0.3 mV instead of the wake bench's held level, because the transient operating point does not keep an ``.ic``. The output then never came within 10 mV of its final value after enable, and model_buffer_error had no value at any corner (clean-clone CI run of the trimmed design), so the planted buffer fault could catch nothing. An ideal switch now holds the hold at its level through the operating point and opens 0.5 us before enable (model bench at typical: buffer error -0.057 mV, model agreement 0.066 mV). The refresh deck's hold, which must start empty, floated to 14 mV in that operating point at fast_hot and fast_hot_low (clean-clone CI run of 2026-12-26), and a switch to vss now holds it empty until 0.5 us before the first refresh.
 - The transistor wake of the model bench took 212 s at typical with its 5 ns step limit. A 20 ns limit takes 56 s and moves the settled output by 0.1 uV.
 - The model bench first ran the transistor wake with the sequencer acting through d_cosim, as the wake bench does. That run took 5.7 minutes a corner, almost all of it the 4 MHz clock edges through the 100 us hold, so the planted buffer fault, which reruns the bench at four corners one after another, took 24 minutes of CI. The transistor run now replays the edges that the sequencer gave the model in its Icarus run, through the same output cells, and takes 44 s at typical. Its settled output moved by 0.1 uV.
 
