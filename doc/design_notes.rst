@@ -115,6 +115,7 @@ Macro benches
 -------------
 
 - With the trim path in the macro, the wake bench at slow_cold stopped with "timestep too small" at 0.5 us (every trim bit high) and at 70 us (vin 0.25 V), on vddd's branch current, in a clean-clone CI run. Its DC search of the sleeping macro had failed gmin and source stepping and fallen back to ngspice's transient operating point without a supply ramp, and the transient then started from that state. At -40 C the level shifters' outputs on the sleeping rail are held only by leakage. The macro's transient benches now take the supply-ramped operating point that the buffer's DC benches use (``optran 1 0 0 20n 30u 10u``).
+- In a clean-clone CI run of 2026-12-26 the wake bench's runs at slow_cold with the trim word at its ends took 25 minutes each of one core, with every core busy, against signoff's default limit of 30 minutes a run. Most of it is the sequencer's 4 MHz clock stepped through the 142 us run. The wake bench's limit is raised to 60 minutes.
 - With every trim bit high through the whole run, the supply bench's awake output sat 17.8 mV above the input and its 1 mV check withheld the active current. The bench now runs awake at the middle code and rewrites the word to every bit high at 60 us, in sleep, as the PMU may (fast_hot: 43.5 uA awake, 42.1 nA asleep).
 - The trim bench solves 17 to 27 operating points a sample, each through the supply-ramped transient, and its 120 runs are the largest share of CI. On the vdda divider a ramp of 3 us in a transient of 8 us took 0.46 times the run time and gave the same offsets within 2 uV. On the present reference that ramp stopped with "timestep too small" on the buffer's input in 1 to 4 samples of 30 at each corner, at one ramp setting and not another, and a 10 pF capacitor on the input did not cure it. The bench keeps the 10 us ramp of the other benches, on which the four failing samples at typical solved at every step.
 - The startup bench's 10 ms ramp at slow_cold stopped with "timestep too small" at 8.1 ms on the buffer's input, at a step of a two-thousandth of the ramp. A twenty-thousandth runs through (startup bench at slow_cold), at about 3.5 minutes of one core for the three ramps.
