@@ -170,7 +170,7 @@ A part is trimmed once, at 27 C with vdda = vddd = 1.2 V, the macro awake and vi
 
 The word must be written after power-up and before the first wake. It may change only while the macro sleeps, because the level shifters hold no state asleep and take the word when enable rises. A change while awake moves vout at once and can glitch at a carry.
 
-.. list-table:: Trim (trim bench on the schematic: typical from the 30 samples and slow_cold from the first 20 of a clean-clone CI run of 2026-12-26, fast_hot from ``signoff sim signoff/sample_hold.toml trim --corner fast_hot --samples 30``; the current from the schematic's design runs of the trim path alone)
+.. list-table:: Trim (trim bench on the schematic: typical and slow_cold from the 30 samples of a clean-clone CI run of 2026-12-26, fast_hot from ``signoff sim signoff/sample_hold.toml trim --corner fast_hot --samples 30``; the current from the schematic's design runs of the trim path alone)
    :header-rows: 1
 
    * - Quantity
@@ -178,15 +178,15 @@ The word must be written after power-up and before the first wake. It may change
    * - Bits, code of no correction
      - 9, 256
    * - Step at the output, typical
-     - 0.077 to 0.090 mV over the samples (up to 0.095 mV at slow_cold)
+     - 0.077 to 0.090 mV over the samples (up to 0.097 mV at slow_cold)
    * - Range at the output, typical
      - at least -19.7 to +19.6 mV
    * - Residual at the trim point, every process run
      - within +-0.042 mV
    * - Trimmed offset, mean and 3 sigma, typical
      - -0.10 to +0.10 mV
-   * - Trimmed offset, mean and 3 sigma, slow_cold (20 samples)
-     - -0.49 to +0.32 mV
+   * - Trimmed offset, mean and 3 sigma, slow_cold
+     - -0.47 to +0.32 mV
    * - Trimmed offset, mean and 3 sigma, fast_hot
      - -0.61 to +0.47 mV
    * - Trimmed offset, fast_hot_low
