@@ -170,7 +170,7 @@ A part is trimmed once, at 27 C with vdda = vddd = 1.2 V, the macro awake and vi
 
 The word must be written after power-up and before the first wake. It may change only while the macro sleeps, because the level shifters hold no state asleep and take the word when enable rises. A change while awake moves vout at once and can glitch at a carry.
 
-.. list-table:: Trim (trim bench on the schematic: typical and slow_cold from the 30 samples of a clean-clone CI run of 2026-12-26, fast_hot from ``signoff sim signoff/sample_hold.toml trim --corner fast_hot --samples 30``; the current from the schematic's design runs of the trim path alone)
+.. list-table:: Trim (trim bench on the schematic: 30 samples a corner in a clean-clone CI run of 2026-12-26; the current from the schematic's design runs of the trim path alone)
    :header-rows: 1
 
    * - Quantity
@@ -189,8 +189,8 @@ The word must be written after power-up and before the first wake. It may change
      - -0.47 to +0.32 mV
    * - Trimmed offset, mean and 3 sigma, fast_hot
      - -0.61 to +0.47 mV
-   * - Trimmed offset, fast_hot_low
-     - not run on this design outside CI
+   * - Trimmed offset, mean and 3 sigma, fast_hot_low
+     - -0.35 to +0.40 mV
    * - Trim path current, awake, typical
      - about 2.0 uA
 

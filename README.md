@@ -18,7 +18,7 @@ Craholt is a reference sample-and-hold macro for a power-management chip on IHP 
 
 ## Results
 
-The figures below come from a clean-clone run of `.ci/run` of 2026-12-26 on this design, read from its run folders, at the four corners typical, slow_cold, fast_hot and fast_hot_low (85 C for droop). In that run the model bench at fast_hot and fast_hot_low and the loop bench at slow_cold gave no value, because their operating points had lost the empty hold and missed the start timer's new supply copy. Both benches are mended, and their rows come from `signoff sim` of each at every corner after the change. Every bench of the macro simulates the drawn hold core as extracted (capacitance only) together with the buffer, trim path and bias on the schematic, with junction areas and estimated wire loads; signoff's own tables label these mixed runs "schematic". The trim rows are from the trim bench on the schematic; the CI run gave typical and slow_cold, and fast_hot comes from `signoff sim`.
+The figures below come from a clean-clone run of `.ci/run` of 2026-12-26 on this design, read from its run folders, at the four corners typical, slow_cold, fast_hot and fast_hot_low (85 C for droop). In that run the model bench at fast_hot and fast_hot_low and the loop bench at slow_cold gave no value, because their operating points had lost the empty hold and missed the start timer's new supply copy. Both benches are mended, and their rows come from `signoff sim` of each at every corner after the change. Every bench of the macro simulates the drawn hold core as extracted (capacitance only) together with the buffer, trim path and bias on the schematic, with junction areas and estimated wire loads; signoff's own tables label these mixed runs "schematic". The trim rows are from the trim bench on the schematic; every trim run of the CI run solved.
 
 | Row | Limit | Worst figure | Where | Source |
 |---|---|---|---|---|
@@ -40,13 +40,13 @@ The figures below come from a clean-clone run of `.ci/run` of 2026-12-26 on this
 | Output overshoot after wake, also at trim codes 0 and 511 (project rows) | at most 2 mV | 0.003 mV | fast_hot, vin 0.25 V | extracted core, schematic buffer |
 | Model against transistors, trim code 352 | within 0.3 mV | -0.196 mV | slow_cold | model against extracted core, schematic buffer (`signoff sim` of the model bench) |
 | Buffer's settled output minus the hold (project row) | within 0.5 mV | -0.225 mV (`signoff sim` of the model bench) | fast_hot | extracted core, schematic buffer |
-| Trimmed offset at the trim point, 27 C, 1.2 V (project row) | within 0.1 mV | -0.041 mV | slow_cold process | schematic; fast_hot from `signoff sim` over 30 samples, typical from the CI run's 30 samples, slow_cold from its 30 |
+| Trimmed offset at the trim point, 27 C, 1.2 V (project row) | within 0.1 mV | -0.041 mV | slow_cold process | schematic, the CI run's 30 samples a corner |
 | Trimmed offset at the corner, mean and 3 sigma (project row) | within 1 mV | -0.61 mV | fast_hot, vin 0.25 V | schematic; as the row above |
 | Sequencer bench, reset test, routed sequencer | as before | 0 failures, 0 unknowns | | RTL in Icarus |
 
 The sequencer bench's listed miss is the clock-stop case without the rst_n pulse that the PMU must give after restarting clk: the hold then still counts as fresh. It is kept in the bench and named in tests/cases/sequencer_misses.txt. The routed sequencer was not changed; its figures are those of doc/datasheet.rst.
 
-The output accuracy is set by the trim. Untrimmed, the buffer's offset has a sigma of 2.84 mV over 300 samples at typical (offset bench, schematic). The trim word moves the output by about 0.08 mV a code over about +-20 mV. The trim DAC divides a reference made of a Vgs and a PTAT drop, so a part trimmed at 27 C and 1.2 V stays within 0.042 mV there and within -0.61 to +0.47 mV at fast_hot, the corner where the earlier divider on vdda did worst. At slow_cold that CI run gives -0.47 to +0.32 mV. The trim bench at fast_hot_low has not run on this design outside CI. Open items are listed in `signoff/pending`, with their figures.
+The output accuracy is set by the trim. Untrimmed, the buffer's offset has a sigma of 2.84 mV over 300 samples at typical (offset bench, schematic). The trim word moves the output by about 0.08 mV a code over about +-20 mV. The trim DAC divides a reference made of a Vgs and a PTAT drop, so a part trimmed at 27 C and 1.2 V stays within 0.042 mV there and within -0.61 to +0.47 mV at fast_hot, the corner where the earlier divider on vdda did worst. In that CI run it gives -0.10 to +0.10 mV at typical, -0.47 to +0.32 mV at slow_cold and -0.35 to +0.40 mV at fast_hot_low. Open items are listed in `signoff/pending`, with their figures.
 
 ## Running
 
