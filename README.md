@@ -31,7 +31,7 @@ The figures below come from a clean-clone run of `.ci/run` of 2026-12-26 on this
 | Sleep supply current, typical | at most 50 nA | 1.35 nA | typical | extracted core, schematic buffer |
 | Sleep supply current, every corner, every trim bit high (project row) | at most 50 nA | 42.4 nA | fast_hot | extracted core, schematic buffer |
 | Buffer phase margin, 10 pF | at least 60 deg | 72.1 deg (`signoff sim` of the loop bench) | fast_hot | schematic |
-| Buffer GBW at slow_cold (the plan's budget) | at least 1 MHz | 1.29 MHz | slow_cold | schematic |
+| Buffer GBW at slow_cold (the plan's budget) | at least 1 MHz | 1.29 MHz (`signoff sim` of the loop bench) | slow_cold | schematic |
 | Buffer headroom, every saturated device (project row) | at least 50 mV | 58.0 mV | fast_hot | schematic |
 | Bias start-up after enable | at most 5 us | 0.35 us | fast_hot_low | schematic |
 | Bias settled after 10 us, 1 ms and 10 ms supply ramps (project row) | settled | settled | every corner | schematic |
